@@ -1,0 +1,70 @@
+* pulse generator: oneshot, taps and shaper into the loaded port
+
+* trigger source and delay pair stand-in
+.subckt pulse_pair in out vdd vss
+XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends
+
+Vref vref 0 {vdd}
+Vtrig trig_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+Rtrig trig_src trig 50
+Xpair trig delayed vref 0 pulse_pair
+Varm arm_src 0 {vdd}
+Rarm arm_src arm 50
+
+* pulse generator on its own supply
+Vsup vddv 0 {vdd}
+Xoneshot delayed arm pulse vddv 0 oneshot
+Xtaps pulse tap_a tap_b tap_c tap_d tap_e tap_f vddv 0 taps
+Xshaper tap_a tap_b tap_c tap_d tap_e tap_f out vddv 0 shaper
+
+* wire loads as in the channel
+Cwire_delayed delayed 0 1f
+Cwire_pulse pulse 0 1f
+Cwire_tap_a tap_a 0 2f
+Cwire_tap_b tap_b 0 2f
+Cwire_tap_c tap_c 0 2f
+Cwire_tap_d tap_d 0 2f
+Cwire_tap_e tap_e 0 2f
+Cwire_tap_f tap_f 0 2f
+Cwire_out out 0 3f
+Cwire_vddv vddv 0 20f
+
+* loaded port
+Rport out 0 50
+Cpad out 0 0.3p
+
+.save v(out) v(pulse) v(tap_a) v(tap_f) v(vddv) i(Vsup)
+.tran 1p 42n
+
+.control
+set num_threads=1
+run
+let half = 0.5 * v(vddv)[0]
+let level = v(vddv)[0]
+
+* third trigger, 22 ns
+meas tran vmax max v(out) from=22n to=26n
+meas tran vmin min v(out) from=22n to=26n
+let vpp = (vmax - vmin) * 1e3
+echo "vpp_mv = $&vpp"
+
+meas tran pulse_up when v(pulse)=$&half rise=3
+meas tran pulse_down when v(pulse)=$&half fall=3
+let width = (pulse_down - pulse_up) * 1e12
+echo "pulse_width_ps = $&width"
+
+meas tran first_tap when v(tap_a)=$&half fall=3
+meas tran last_tap when v(tap_f)=$&half rise=3
+let spacing = (last_tap - first_tap) / 5 * 1e12
+echo "tap_spacing_ps = $&spacing"
+
+meas tran current avg i(Vsup) from=10n to=40n
+let power = -current * level * 1e3
+echo "supply_power_mw = $&power"
+.endc
+
+.end

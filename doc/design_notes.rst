@@ -1,0 +1,114 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut of the channel, with its cause and
+the fix. Figures are from the schematic with estimated wire loads, on the testbench named.
+
+Programmable delay
+------------------
+
+Full scale collapsed onto the ladder's own capacitance
+   The first cut used 970 ohm units, 4 um switches and no load on the first stage's output. The
+   ``delay`` testbench gave 91 ps full scale and a 55 ps step from code 7 to 8 (8 LSB). The
+   stage node held only a few femtofarads, so it shared its charge with the poly capacitance of
+   the bypassed units and the switch channels before the ladder carried current. A gate load of
+   about 25 fF was added on the stage node and the units were shortened to about 390 ohm, so a
+   unit brings less poly capacitance for each ohm.
+
+Wider switches made the 7 to 8 step worse
+   A 24 um bit-3 switch gave a 137 ps step from code 7 to 8 on ``delay``. A conducting switch
+   puts its channel charge on ``src``, and that charge leaves when its group is inserted, so a
+   wide switch lengthens the step. A narrow switch does the opposite through its on-resistance
+   when its source is lifted. The widths now fall toward ``src`` (10, 5, 2.4 and 1.5 um for bits
+   0 to 3) so that the two effects cancel at ss_cold and ff_hot.
+
+Full scale spread 2.5 to 1 with a MIM stage load
+   With a cap_mim_m3_1 as the stage load, ``delay`` gave 399 ps at ss_cold and 157 ps at ff_hot,
+   because the MIM and res_high_po are both high at the slow corners. An nfet gate capacitor,
+   whose value moves against the transistor corners, and a low switching point in the output
+   inverter brought the spread to 1.73 to 1.
+
+Squarer over its delay budget
+   A 0.5 and 1 um first stage took 79 ps. Both stages now use 1 and 2 um, which gives 63 ps at
+   tt. That is still over the 40 ps budget, because the 100 ps trigger edge sets most of it.
+
+Full scale over 300 ps at ss_cold in the channel
+   The ``sweep`` testbench gave 302.6 ps at ss_cold, against 277.6 ps for the same cells on the
+   ``delay`` testbench. The delay pair's output was raised by a 1 um pfet into the one-shot's
+   6.9 fF input, twice the stand-in load, and its slow rise grew with the code because the stage
+   node decays more slowly at higher codes. The output pfet was widened to 2 um, which gives
+   290 ps at ss_cold and 157.7 ps at ff_hot, and the DNL at ss_cold fell from 0.44 to 0.26 LSB.
+
+Pulse generator
+---------------
+
+Tap chain too weak for the shaper's gates
+   The pulse did not reach tap d. Each cell's final stage was resized from its real lobe gate
+   load, with the stages tapered at low fan-out.
+
+Pulse shrank in every tap cell
+   It lost 15 to 30 ps in each cell and died by tap d to f, and at the fast corners tap f was
+   lost. Slow edges from a 2 to 1 pfet to nfet ratio and weak input stages were the cause. The
+   ratio is now 3.5 to 1 with strong input stages, and the one-shot pulse is slightly wider
+   than the cell delay.
+
+Shaper far too strong when scaled from the reference widths
+   With widths 12 times those of the reference design, node x swung about 700 mV each way and
+   the port saw about 730 mVpp. The widths were brought back to near the reference and sized
+   from the lobe charge measured for each micrometre. At tt the peak lobe currents are 1.1 mA
+   (pfet c) and 1.2 mA (nfet d), so the reference widths already carry far more than the 0.03 to
+   0.1 mA that the plan assumed, and the shaper's gate load is much smaller than budgeted.
+
+Low band limited by lobe imbalance at the cold corners
+   nfet lobe charge 10 to 19% above the pfet lobes put the low band at 16.7 dB at ss_cold on the
+   ``pulse`` testbench. nfet b and d were trimmed and nfet f got a 0.35 um channel, because
+   minimum width was still too strong for the outer lobe.
+
+Low band at 20.2 dB at ss_cold in the channel
+   On ``sweep`` the nfet lobes carried 8.7% more charge than the pfet lobes at ss_cold, and the
+   low band was 20.2 dB, while ss_hot showed 8.2% the other way and 25.6 dB. The imbalance
+   changes sign with temperature, so it cannot be removed at both slow corners by width alone.
+   nfet d was trimmed from 2.5 to 2.4 um, which gives 22.4 dB at ss_cold and 23.5 dB at ss_hot.
+
+Sequencer and gated rail
+------------------------
+
+Two clock edges for each edge
+   An adc_bridge with separate low and high thresholds passes through x, and Verilog counts
+   0 to x and x to 1 as two rising edges. The bridge now has one threshold at half the supply.
+
+Late sequencer outputs
+   d_cosim's default output delay added 1 ns to ``sleep`` and ``arm``. The model sets 10 ps.
+
+Extra wake-up cycle
+   With the ``en`` flop reset by the synchronised reset, ``sleep`` fell at 40 ns instead of
+   30 ns. That flop has no reset now, so no clock is lost when reset is released.
+
+Rail charged at the start of the run
+   The bridges start at 0 whatever the reset, so the operating point had the header on and the
+   rail took about a microsecond to drain. The ``channel`` testbench sets an initial condition of
+   ``sleep`` high.
+
+Header leakage at minimum length
+   A pfet at 0.15 um leaks about 32 nA for each micrometre at ff_hot, against 0.07 pA at
+   0.25 um. The switch and the driver's pfets use 0.25 um.
+
+Slow rail
+   With the gate pull-down at 1 um length the rail took 12.9 ns to settle at tt, too close to
+   the 15 ns allowed. At 0.25 um it settles within 9.5 ns at every corner, and its ramp stays
+   above 2 ns at the fast corners.
+
+Standby current of the wrong sign
+   At the default charge tolerance the integration error on the trigger's coupled charge gave
+   -0.033 nA on ``standby``. The deck sets ``chgtol=1e-18``, which gives +0.05 nA, close to the
+   operating-point leakage.
+
+Open points
+-----------
+
+Capacitance on ``src`` is 5.7 fF at codes 8 to 15 and 10.9 fF at codes 0 to 7, 19% and 36% of
+the 30.3 fF stage load, against a budget of 10%. Most of it is the poly capacitance of the bypassed
+units. The full scale still meets its rows at the fast corners, but the balance between switch
+charge and lifted on-resistance that sets the 7 to 8 step is sensitive (0.4 um on the bit-3
+switch moves that step by about 1 LSB at ss_cold), so it must be tuned again on the extracted
+ladder.

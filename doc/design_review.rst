@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, by reading and hand calculation
+against the specification. Each fault below was shown with a concrete failing case and fixed in
+the plan. No limit was eased. The last column names the run that covers the fix, and says where
+that run is not built yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Ladder groups ordered 1, 2, 4, 8 from ``src``. At code 8 the switches of groups 1, 2 and 4
+       sit above group 8 with their sources near 0.85 V, so their overdrive falls to about 0.3 V
+       and their on-resistance rises 4 to 9 times. The 7 to 8 step reaches about 2.5 LSB.
+     - Groups ordered 8, 4, 2, 1 from ``src``. Every switch sized at its worst lifted source at
+       ss_cold.
+     - ``dnl`` at every corner and ``dnl_mismatch`` on ``sweep``. The ``ladder`` block testbench
+       prints each conducting switch's on-resistance at its worst code.
+   * - R2
+     - serious
+     - Capacitance on ``src`` shares charge with the first stage's output before the ladder
+       carries current. At a fifth of the output load the full scale falls to about 140 ps at
+       ff_hot, under the 150 ps limit.
+     - Capacitance on ``src`` kept under 10% of the first stage's load, and the ``src`` end of
+       the ladder placed beside the delay pair.
+     - ``fullscale`` at ff_cold and ff_hot on ``sweep``. The extracted ``src`` capacitance is
+       not measured yet because the core is not drawn.
+   * - R3
+     - serious
+     - A trigger that is still high at the clock edge where ``arm`` rises, with vx precharged
+       during wake-up, fires a pulse 5 ns before the first armed trigger.
+     - The one-shot holds vx low while ``arm`` is low, so arming alone can never fire it.
+     - ``function`` at every corner on ``channel``, whose trigger stays high across that edge.
+   * - R4
+     - serious
+     - Node x is driven by currents, so the DC block and the port give no high-pass near the
+       band. The port transfer at 1 GHz is no lower than at 6 GHz, and outer lobes of 0.12 and
+       0.21 with a net area of -0.08 leave the low band at 18 dB against 20.
+     - No high-pass credit is taken. PMOS and NMOS lobe areas within 13% at every corner, and
+       outer lobes near 0.06.
+     - ``lowband`` at every corner on ``sweep``, with ``net_area_pct`` printed beside it, and
+       the ``pulse`` block testbench.
+   * - R5
+     - serious
+     - The reference widths give a peak current of 0.03 to 0.1 mA, which gives 7 to 23 mVpp into
+       the loaded port against 60 mVpp.
+     - Shaper sized for 0.82 mA at x. Power budget rebuilt at 0.6 mW switching and 0.25 mW bias,
+       1.0 mW in total.
+     - ``amplitude`` at every corner on ``sweep``, ``power`` at tt on ``channel``.
+   * - R6
+     - serious
+     - Separate gated rails for core and output ramp at different speeds, so the shaper's PMOS
+       conduct while their gates lag, and about 45 mV reaches the port in one 1 ns window.
+     - One gated rail for every block, ramping in 0.5 ns or more.
+     - ``function`` on ``channel``, which counts every loud 1 ns window at wake-up and sleep.
+   * - R7
+     - minor
+     - A one-shot pulse of 150 ps against a tap spacing of 75 ps makes neighbouring lobes of
+       opposite sign conduct together. The spectral peak falls from 5.9 to 4.5 GHz.
+     - One-shot pulse about as wide as one tap cell.
+     - ``bandwidth`` and ``amplitude`` on ``sweep``, pulse width on the ``pulse`` block testbench.
+   * - R8
+     - minor
+     - At ff_cold the bias divider's Thevenin resistance with a small DC block lets a fast rail
+       ramp put 29 mV at the port, against the 30 mV window.
+     - DC block of about 0.5 pF with about 7 kohm a side, which halves the step.
+     - ``function`` at ff_cold on ``channel``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - serious
+     - Only the leaves are drawn, so the wires between them (the taps to the shaper, the gated
+       rail, the output) appear in no judged netlist. Every leaf can pass DRC and LVS while no
+       layout of the whole channel exists.
+     - The channel keeps estimated wire loads on every net between blocks until a layout of the
+       whole channel, placing and wiring every leaf, is drawn, checked and extracted. The rows
+       are then judged on that extraction.
+     - Not built yet. The channel layout is on the pending list.

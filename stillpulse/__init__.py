@@ -1,0 +1,1 @@
+"""Measurements of the stillpulse channel's transient records."""
