@@ -68,7 +68,8 @@ Low band at 20.2 dB at ss_cold in the channel
    On ``sweep`` the nfet lobes carried 8.7% more charge than the pfet lobes at ss_cold, and the
    low band was 20.2 dB, while ss_hot showed 8.2% the other way and 25.6 dB. The imbalance
    changes sign with temperature, so it cannot be removed at both slow corners by width alone.
-   nfet d was trimmed from 2.5 to 2.4 um, which gives 22.4 dB at ss_cold and 23.5 dB at ss_hot.
+   nfet d was trimmed from 2.5 to 2.4 um, which gives 22.4 dB at ss_cold, 23.5 dB at ss_hot and
+   22.6 dB at ff_hot.
 
 Sequencer and gated rail
 ------------------------

@@ -34,8 +34,9 @@ Plan review
        ff_hot, under the 150 ps limit.
      - Capacitance on ``src`` kept under 10% of the first stage's load, and the ``src`` end of
        the ladder placed beside the delay pair.
-     - ``fullscale`` at ff_cold and ff_hot on ``sweep``. The extracted ``src`` capacitance is
-       not measured yet because the core is not drawn.
+     - ``fullscale`` at ff_cold and ff_hot on ``sweep``. On the schematic ``src`` carries 19 to
+       36% of the stage load, mostly the bypassed units' poly, so the budget is missed while the
+       full scale still holds. The extracted figure waits for the drawn core.
    * - R3
      - serious
      - A trigger that is still high at the clock edge where ``arm`` rises, with vx precharged
@@ -57,7 +58,9 @@ Plan review
        the loaded port against 60 mVpp.
      - Shaper sized for 0.82 mA at x. Power budget rebuilt at 0.6 mW switching and 0.25 mW bias,
        1.0 mW in total.
-     - ``amplitude`` at every corner on ``sweep``, ``power`` at tt on ``channel``.
+     - ``amplitude`` at every corner on ``sweep``, ``power`` at tt on ``channel``. The shaper
+       reached 1.1 to 1.2 mA peaks at close to the reference widths, so the premise on the
+       reference design's current did not hold for these devices.
    * - R6
      - serious
      - Separate gated rails for core and output ramp at different speeds, so the shaper's PMOS
