@@ -5,7 +5,7 @@ import pytest
 
 from stillpulse import sweep
 from stillpulse.record import RecordError
-from synthetic import gaussian_fifth, write_wrdata
+from synthetic import below_1ghz_db, bandwidth_10db, gaussian_fifth, write_wrdata
 
 STEP = 2e-12
 PERIOD = 10e-9
@@ -14,9 +14,10 @@ LATENCY = 1.2e-9
 CASES = Path(__file__).parent / "cases"
 
 
-def bench_record(delays, amplitudes=None, offsets=None, count=17):
+def bench_record(delays, amplitudes=None, offsets=None, sigmas=None, count=17):
     """A sweep record: a warm-up trigger at code 0, then one trigger per code."""
     delays = [delays[0]] + list(delays)
+    sigmas = [SIGMA] * count if sigmas is None else [sigmas[0]] + list(sigmas)
     amplitudes = [0.05] * count if amplitudes is None else [amplitudes[0]] + list(amplitudes)
     offsets = [0.0] * count if offsets is None else [offsets[0]] + list(offsets)
     time = np.arange(0, count * PERIOD + 9e-9, STEP)
@@ -26,7 +27,7 @@ def bench_record(delays, amplitudes=None, offsets=None, count=17):
         rise = 5e-9 + index * PERIOD
         trigger += 1.8 * np.clip((time - rise) / 100e-12 + 0.5, 0, 1)
         trigger -= 1.8 * np.clip((time - rise - 2.5e-9) / 100e-12 + 0.5, 0, 1)
-        pulse = gaussian_fifth(time - rise - LATENCY - delays[index], SIGMA, amplitudes[index])
+        pulse = gaussian_fifth(time - rise - LATENCY - delays[index], sigmas[index], amplitudes[index])
         out += pulse + offsets[index] * np.abs(pulse)
     return time, trigger, out
 
@@ -62,6 +63,16 @@ def test_smallest_pulse_in_either_order(weak):
     amplitudes[15 - weak] = 0.04
     figures = sweep.analyse(*bench_record(ladder(), amplitudes=amplitudes))
     assert figures["vpp_mv"] == pytest.approx(40, rel=0.01)
+
+
+@pytest.mark.parametrize("wide", [2, 13])
+def test_narrowest_band_in_either_order(wide):
+    sigmas = [SIGMA] * 16
+    sigmas[wide] = 2 * SIGMA
+    sigmas[15 - wide] = 1.5 * SIGMA
+    figures = sweep.analyse(*bench_record(ladder(), sigmas=sigmas))
+    assert figures["bw10_ghz"] * 1e9 == pytest.approx(bandwidth_10db(2 * SIGMA), rel=0.02)
+    assert figures["below1g_db"] == pytest.approx(below_1ghz_db(2 * SIGMA), abs=0.5)
 
 
 @pytest.mark.parametrize("first, second", [(0.1, -0.25), (-0.25, 0.1)])
