@@ -47,14 +47,14 @@ Tap chain too weak for the shaper's gates
    load, with the stages tapered at low fan-out.
 
 Pulse shrank in every tap cell
-   It lost 15 to 30 ps in each cell and died by tap d to f, and at the fast corners tap f was
+   On ``pulse`` it lost 15 to 30 ps in each cell and died by tap d to f, and at the fast corners tap f was
    lost. Slow edges from a 2 to 1 pfet to nfet ratio and weak input stages were the cause. The
    ratio is now 3.5 to 1 with strong input stages, and the one-shot pulse is slightly wider
    than the cell delay.
 
 Shaper far too strong when scaled from the reference widths
    With widths 12 times those of the reference design, node x swung about 700 mV each way and
-   the port saw about 730 mVpp. The widths were brought back to near the reference and sized
+   the port saw about 730 mVpp on ``pulse``. The widths were brought back to near the reference and sized
    from the lobe charge measured for each micrometre. At tt the peak lobe currents are 1.1 mA
    (pfet c) and 1.2 mA (nfet d), so the reference widths already carry far more than the 0.03 to
    0.1 mA that the plan assumed, and the shaper's gate load is much smaller than budgeted.
@@ -79,10 +79,10 @@ Two clock edges for each edge
    0 to x and x to 1 as two rising edges. The bridge now has one threshold at half the supply.
 
 Late sequencer outputs
-   d_cosim's default output delay added 1 ns to ``sleep`` and ``arm``. The model sets 10 ps.
+   On ``channel``, d_cosim's default output delay added 1 ns to ``sleep`` and ``arm``. The model sets 10 ps.
 
 Extra wake-up cycle
-   With the ``en`` flop reset by the synchronised reset, ``sleep`` fell at 40 ns instead of
+   With the ``en`` flop reset by the synchronised reset, ``sleep`` fell on ``channel`` at 40 ns instead of
    30 ns. That flop has no reset now, so no clock is lost when reset is released.
 
 Rail charged at the start of the run
@@ -91,11 +91,12 @@ Rail charged at the start of the run
    ``sleep`` high.
 
 Header leakage at minimum length
-   A pfet at 0.15 um leaks about 32 nA for each micrometre at ff_hot, against 0.07 pA at
+   In an operating-point run of one pfet at ff_hot, outside the testbenches, a 0.15 um channel
+   leaks about 32 nA for each micrometre, against 0.07 pA at
    0.25 um. The switch and the driver's pfets use 0.25 um.
 
 Slow rail
-   With the gate pull-down at 1 um length the rail took 12.9 ns to settle at tt, too close to
+   With the gate pull-down at 1 um length the rail took 12.9 ns to settle at tt on ``channel``, too close to
    the 15 ns allowed. At 0.25 um it settles within 9.5 ns at every corner, and its ramp stays
    above 2 ns at the fast corners.
 
@@ -107,8 +108,9 @@ Standby current of the wrong sign
 Open points
 -----------
 
-Capacitance on ``src`` is 5.7 fF at codes 8 to 15 and 10.9 fF at codes 0 to 7, 19% and 36% of
-the 30.3 fF stage load, against a budget of 10%. Most of it is the poly capacitance of the bypassed
+An AC run at 1 GHz on the schematic at tt, outside the testbenches, puts 5.7 fF on ``src`` at
+codes 8 to 15 and 10.9 fF at codes 0 to 7. That is 19% and 36% of the 30.3 fF stage load,
+against a budget of 10%. Most of it is the poly capacitance of the bypassed
 units. The full scale still meets its rows at the fast corners, but the balance between switch
 charge and lifted on-resistance that sets the 7 to 8 step is sensitive (0.4 um on the bit-3
 switch moves that step by about 1 LSB at ss_cold), so it must be tuned again on the extracted

@@ -34,8 +34,8 @@ Plan review
        ff_hot, under the 150 ps limit.
      - Capacitance on ``src`` kept under 10% of the first stage's load, and the ``src`` end of
        the ladder placed beside the delay pair.
-     - ``fullscale`` at ff_cold and ff_hot on ``sweep``. On the schematic ``src`` carries 19 to
-       36% of the stage load, mostly the bypassed units' poly, so the budget is missed while the
+     - ``fullscale`` at ff_cold and ff_hot on ``sweep``. An AC run of the schematic at tt puts 19
+       to 36% of the stage load on ``src``, mostly the bypassed units' poly, so the budget is missed while the
        full scale still holds. The extracted figure waits for the drawn core.
    * - R3
      - serious

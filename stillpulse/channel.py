@@ -23,7 +23,7 @@ def quiet_violations(time, out, armed_edges, start, stop):
     block = int(round(WINDOW_STEP / measure.STEP))
     per_window = int(round(WINDOW / WINDOW_STEP))
     blocks = int((stop - start) / WINDOW_STEP)
-    grid, level = resample(time, out, start, start + blocks * WINDOW_STEP, measure.STEP)
+    _, level = resample(time, out, start, start + blocks * WINDOW_STEP, measure.STEP)
     shaped = level[:blocks * block].reshape(blocks, block)
     high, low = shaped.max(axis=1), shaped.min(axis=1)
 

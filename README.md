@@ -60,7 +60,7 @@ make signoff   # every row at every corner, the mismatch run and the planted fau
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone took
-2 minutes 40 seconds on 8 cores, of which `signoff run` took 2 minutes 20 seconds.
+2 minutes 35 seconds on 8 cores, of which `signoff run` took 2 minutes 20 seconds.
 
 ## Signals
 
