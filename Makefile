@@ -2,8 +2,10 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 COSIM_DIR := build/cosim
 CONFIG := signoff/stillpulse.toml
+CROSSINGS := sf,fs,sf_low_cold,fs_high_hot,ff_high_hot_slow_passives,ss_low_cold_fast_passives,ff_low_hot_fast_passives,ss_high_cold_slow_passives
+JOBS ?= 4
 
-.PHONY: all cosim test typical signoff clean
+.PHONY: all cosim test typical crossings signoff clean
 
 all: cosim
 
@@ -21,6 +23,10 @@ test:
 typical: cosim
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
+
+# each block's shortest testbench once at every crossing, recorded in doc/design_notes.rst
+crossings: cosim
+	signoff sim signoff/crossings.toml delay ladder pulse standby --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 signoff: cosim
 	signoff run $(CONFIG)

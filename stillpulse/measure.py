@@ -92,8 +92,15 @@ def _crossing(frequency, level, inside, outside, floor):
 
 
 def below_1ghz_db(frequency, level, limit=1e9):
-    """Peak level less the highest level from 0 to 1 GHz."""
-    return float(np.max(level) - np.max(level[frequency <= limit]))
+    """Peak level less the highest level from 0 to 1 GHz.
+
+    The band closes at exactly 1 GHz, interpolated between the bins around it, because the bin
+    just under 1 GHz reads low on a spectrum that rises through it.
+    """
+    if not frequency[0] <= limit < frequency[-1]:
+        raise RecordError(f"spectrum from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not span {limit:.4g} Hz")
+    edge = np.interp(limit, frequency, level)
+    return float(np.max(level) - max(np.max(level[frequency <= limit]), edge))
 
 
 def centre(time, pulse):

@@ -16,7 +16,7 @@ def record(sigma=SIGMA, centre=2e-9, amplitude=0.05):
 def test_ideal_pulse_spectrum_matches_closed_form():
     frequency, level = measure.spectrum(record())
     assert measure.bandwidth_10db(frequency, level) == pytest.approx(bandwidth_10db(SIGMA), rel=0.01)
-    assert measure.below_1ghz_db(frequency, level) == pytest.approx(below_1ghz_db(SIGMA), abs=0.5)
+    assert measure.below_1ghz_db(frequency, level) == pytest.approx(below_1ghz_db(SIGMA), abs=0.02)
     peak = frequency[np.argmax(level)]
     assert peak == pytest.approx(np.sqrt(5) / (2 * np.pi * SIGMA), rel=0.01)
 
@@ -27,13 +27,26 @@ def test_doubled_or_halved_width_moves_the_band(sigma):
     bandwidth = measure.bandwidth_10db(frequency, level)
     assert bandwidth == pytest.approx(bandwidth_10db(sigma), rel=0.01)
     assert bandwidth != pytest.approx(bandwidth_10db(SIGMA), rel=0.3)
-    assert measure.below_1ghz_db(frequency, level) == pytest.approx(below_1ghz_db(sigma), abs=0.5)
+    assert measure.below_1ghz_db(frequency, level) == pytest.approx(below_1ghz_db(sigma), abs=0.02)
 
 
 def test_unbalanced_pulse_raises_the_low_band():
     pulse = record()
     frequency, level = measure.spectrum(pulse + 0.1 * np.abs(pulse))
     assert measure.below_1ghz_db(frequency, level) < 25
+
+
+def test_low_band_closes_at_exactly_1ghz():
+    frequency = np.array([0, 0.6e9, 1.2e9, 6e9, 9e9])
+    rising = np.array([-40.0, -30.0, -20.0, 0.0, -10.0])
+    assert measure.below_1ghz_db(frequency, rising) == pytest.approx(30 - 10 * 0.4 / 0.6)
+    falling = np.array([-20.0, -30.0, -40.0, 0.0, -10.0])
+    assert measure.below_1ghz_db(frequency, falling) == pytest.approx(20)
+
+
+def test_low_band_needs_a_spectrum_past_1ghz():
+    with pytest.raises(RecordError):
+        measure.below_1ghz_db(np.array([0, 0.5e9, 0.9e9]), np.array([-3.0, 0.0, -1.0]))
 
 
 def test_vpp_and_net_area():
