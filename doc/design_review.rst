@@ -101,3 +101,64 @@ Second review
        whole channel, placing and wiring every leaf, is drawn, checked and extracted. The rows
        are then judged on that extraction.
      - Not built yet. The channel layout is on the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, and its ``sweep`` and ``channel``
+testbenches were run once on the schematic at eight crossings outside the five corners. The
+channel did its job at all eight, with no pulse error and a wake-up of 35.2 to 35.6 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - serious
+     - The content under 1 GHz lies 18.9 dB under the peak at sf, 17.6 dB at fs, 12.9 dB at sf
+       1.62 V 0 C and 15.3 dB at fs 1.98 V 70 C, against 20. Lobes a, c and e came from PMOS and
+       b, d and f from NMOS, so a P/N skew scaled one polarity against the other, and node x,
+       driven by currents, gave no high-pass to remove the net area. Trimmed widths hid the skew
+       at the five corners.
+     - SHAPER_FIX
+     - SHAPER_COVER
+   * - R11
+     - serious
+     - DNL reaches 0.47 LSB at ff 1.98 V 70 C with high passives and 0.41 LSB at ss 1.62 V 0 C
+       with low passives. The 7 to 8 step rested on a cancellation between bypass-switch channel
+       charge on ``src`` and lifted switch on-resistance, and ``src`` carried 19 to 36% of the
+       stage load against 10%.
+     - LADDER_FIX
+     - LADDER_COVER
+   * - R12
+     - serious
+     - Ladder units at L 0.4 um lie under the 0.5 um that the kit's generator draws, and about
+       60% of such a unit is contact head, whose mismatch exceeds the body's. At 0.5 um the full
+       scale at ss_cold goes over 300 ps.
+     - UNIT_FIX
+     - UNIT_COVER
+   * - R13
+     - minor
+     - The low-band figure took the largest FFT bin at or under 1 GHz. That bin lies at
+       0.992 GHz, so a spectrum rising through 1 GHz read up to 0.35 dB optimistic.
+     - The band closes at exactly 1 GHz, with the level there interpolated between the bins
+       around it.
+     - The measurement tests: a closed-form fifth-derivative Gaussian within 0.02 dB, and a
+       hand-made spectrum rising and falling through 1 GHz.
+   * - R14
+     - minor
+     - At wake-up the header charges the 19 pF rail decoupling with a 17.5 mA peak at ff_cold.
+       Four channels waking together would draw about 70 mA in 2 ns.
+     - None in this channel, because no row of it is broken. Kept as an open point for the
+       four-channel work (staggered headers).
+     - The design notes.
+   * - R15
+     - minor
+     - The ``delay`` and ``ladder`` block testbenches repeated one block sixteen times.
+     - A control loop over the codes.
+     - Reading the two decks.
