@@ -37,20 +37,17 @@ Cwire_vddv vddv 0 20f
 Rport out 0 50
 Cpad out 0 0.3p
 
-.save v(out) v(pulse) v(tap_a) v(tap_f) v(vddv) i(Vsup)
+.save v(trig) v(out) v(pulse) v(tap_a) v(tap_f) v(vddv) i(Vsup)
 .tran 1p 42n
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
+wrdata pulse.txt v(trig) v(out)
 let half = 0.5 * v(vddv)[0]
 let level = v(vddv)[0]
-
-* third trigger, 22 ns
-meas tran vmax max v(out) from=22n to=26n
-meas tran vmin min v(out) from=22n to=26n
-let vpp = (vmax - vmin) * 1e3
-echo "vpp_mv = $&vpp"
 
 meas tran pulse_up when v(pulse)=$&half rise=3
 meas tran pulse_down when v(pulse)=$&half fall=3
