@@ -18,8 +18,8 @@ Rarm arm_src arm 50
 * pulse generator on its own supply
 Vsup vddv 0 {vdd}
 Xoneshot delayed arm pulse vddv 0 oneshot
-Xtaps pulse tap_a tap_b tap_c tap_d tap_e tap_f vddv 0 taps
-Xshaper tap_a tap_b tap_c tap_d tap_e tap_f out vddv 0 shaper
+Xtaps pulse tap_a tap_b tap_c tap_d tap_e vddv 0 taps
+Xshaper tap_a tap_b tap_c tap_d tap_e out vddv 0 shaper
 
 * wire loads as in the channel
 Cwire_delayed delayed 0 1f
@@ -29,15 +29,14 @@ Cwire_tap_b tap_b 0 2f
 Cwire_tap_c tap_c 0 2f
 Cwire_tap_d tap_d 0 2f
 Cwire_tap_e tap_e 0 2f
-Cwire_tap_f tap_f 0 2f
-Cwire_out out 0 3f
+Cwire_out out 0 5f
 Cwire_vddv vddv 0 20f
 
 * loaded port
 Rport out 0 50
 Cpad out 0 0.3p
 
-.save v(trig) v(out) v(pulse) v(tap_a) v(tap_f) v(vddv) i(Vsup)
+.save v(trig) v(out) v(pulse) v(tap_a) v(tap_e) v(vddv) i(Vsup)
 .tran 1p 42n
 
 .control
@@ -55,8 +54,8 @@ let width = (pulse_down - pulse_up) * 1e12
 echo "pulse_width_ps = $&width"
 
 meas tran first_tap when v(tap_a)=$&half fall=3
-meas tran last_tap when v(tap_f)=$&half rise=3
-let spacing = (last_tap - first_tap) / 5 * 1e12
+meas tran last_tap when v(tap_e)=$&half fall=3
+let spacing = (last_tap - first_tap) / 4 * 1e12
 echo "tap_spacing_ps = $&spacing"
 
 meas tran current avg i(Vsup) from=10n to=40n

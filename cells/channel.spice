@@ -11,8 +11,8 @@ Xladder src d0 d1 d2 d3 vddv vss ladder
 
 * pulse generator
 Xoneshot delayed arm pulse vddv vss oneshot
-Xtaps pulse tap_a tap_b tap_c tap_d tap_e tap_f vddv vss taps
-Xshaper tap_a tap_b tap_c tap_d tap_e tap_f out vddv vss shaper
+Xtaps pulse tap_a tap_b tap_c tap_d tap_e vddv vss taps
+Xshaper tap_a tap_b tap_c tap_d tap_e out vddv vss shaper
 
 * estimated wire loads between blocks, removed once the channel is drawn
 Cwire_squared squared vss 1f
@@ -24,7 +24,6 @@ Cwire_tap_b tap_b vss 2f
 Cwire_tap_c tap_c vss 2f
 Cwire_tap_d tap_d vss 2f
 Cwire_tap_e tap_e vss 2f
-Cwire_tap_f tap_f vss 2f
-Cwire_out out vss 3f
+Cwire_out out vss 5f
 Cwire_vddv vddv vss 20f
 .ends
