@@ -26,8 +26,8 @@ Xbuffer_sleep sleep_logic 0 0 vdd_logic vdd_logic sleep sky130_fd_sc_hd__buf_2
 Xbuffer_arm arm_logic 0 0 vdd_logic vdd_logic arm sky130_fd_sc_hd__buf_2
 
 * The bridges start at 0 whatever the reset, so sleep is held high for the operating
-* point. Otherwise the rail would start charged and drain through the shaper's divider
-* for about a microsecond.
+* point. Otherwise the rail would start charged and the run would begin with the channel
+* awake instead of asleep.
 .ic v(sleep)={vdd}
 
 * trigger high from 5 ns after each clock edge to 1 ns after the next one
