@@ -2,10 +2,14 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 COSIM_DIR := build/cosim
 CONFIG := signoff/stillpulse.toml
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+DRAWN := ladder delay_pair
 
-.PHONY: all cosim test typical signoff clean
+.PHONY: all cosim layout picture test typical signoff clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_DIR)/sequencer.vvp
 
@@ -13,6 +17,19 @@ cosim: $(COSIM_DIR)/sequencer.vvp
 $(COSIM_DIR)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -s sequencer -o $@ $<
+
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# a script error or a magic drc error leaves no gds behind
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/$*.log 2>&1 < /dev/null
+	test -f $@
+
+# the drawn core, delay pair left of the ladder
+picture: layout
+	$(PYTHON_EXE) layout/render.py doc/core.png $(LAYOUT_DIR)/delay_pair.gds $(LAYOUT_DIR)/ladder.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

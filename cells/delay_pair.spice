@@ -14,5 +14,4 @@ XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=5.2 L=0.5 nf=2 ad=0.754 as=1.508
 XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low switching point, so stage is read in its resistive decay
 XMP2 out stage vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a strong rise keeps the oneshot load out of the step
 
-Cwire_stage stage vss 0.5f
 .ends delay_pair

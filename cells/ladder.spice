@@ -5,27 +5,27 @@
 * when its group is bypassed
 
 * group 8
-XR3_0 src unit3_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_1 unit3_1 unit3_2 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_2 unit3_2 unit3_3 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_3 unit3_3 unit3_4 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_4 unit3_4 unit3_5 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_5 unit3_5 unit3_6 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_6 unit3_6 unit3_7 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR3_7 unit3_7 tap3 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
+XR3_0 src unit3_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_1 unit3_1 unit3_2 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_2 unit3_2 unit3_3 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_3 unit3_3 unit3_4 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_4 unit3_4 unit3_5 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_5 unit3_5 unit3_6 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_6 unit3_6 unit3_7 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR3_7 unit3_7 tap3 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
 
 * group 4
-XR2_0 tap3 unit2_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR2_1 unit2_1 unit2_2 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR2_2 unit2_2 unit2_3 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR2_3 unit2_3 tap2 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
+XR2_0 tap3 unit2_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR2_1 unit2_1 unit2_2 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR2_2 unit2_2 unit2_3 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR2_3 unit2_3 tap2 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
 
 * group 2
-XR1_0 tap2 unit1_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
-XR1_1 unit1_1 tap1 vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
+XR1_0 tap2 unit1_1 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
+XR1_1 unit1_1 tap1 vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
 
 * group 1
-XR0_0 tap1 vss vss sky130_fd_pr__res_high_po W=1.41 L=0.4 $ one unit, short to keep poly capacitance off stage
+XR0_0 tap1 vss vss sky130_fd_pr__res_high_po W=1.41 L=0.51 $ one unit, shortest length the generator draws clean
 
 * bypass switches
 * Widths fall toward src. A wider switch there has more channel charge on src while it conducts,
@@ -46,22 +46,4 @@ XMN2 bypass2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XMP3 bypass3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
 XMN3 bypass3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
 
-Cwire_tap3 tap3 vss 0.3f
-Cwire_tap2 tap2 vss 0.3f
-Cwire_tap1 tap1 vss 0.3f
-Cwire_bypass0 bypass0 vss 0.2f
-Cwire_bypass1 bypass1 vss 0.2f
-Cwire_bypass2 bypass2 vss 0.2f
-Cwire_bypass3 bypass3 vss 0.2f
-Cwire_unit3_1 unit3_1 vss 0.1f
-Cwire_unit3_2 unit3_2 vss 0.1f
-Cwire_unit3_3 unit3_3 vss 0.1f
-Cwire_unit3_4 unit3_4 vss 0.1f
-Cwire_unit3_5 unit3_5 vss 0.1f
-Cwire_unit3_6 unit3_6 vss 0.1f
-Cwire_unit3_7 unit3_7 vss 0.1f
-Cwire_unit2_1 unit2_1 vss 0.1f
-Cwire_unit2_2 unit2_2 vss 0.1f
-Cwire_unit2_3 unit2_3 vss 0.1f
-Cwire_unit1_1 unit1_1 vss 0.1f
 .ends ladder

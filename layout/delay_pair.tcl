@@ -1,0 +1,310 @@
+# drawn with the kit's device generators, run by make layout
+
+set top delay_pair
+set out_dir build/layout
+set device_dir $out_dir/devices
+
+# sizes in um, totals over fingers as in the schematic
+set length 0.15
+set mn1_w 2.0
+set mn1_nf 2
+set mp1_w 1.0
+set mp1_nf 1
+set load_w 5.2
+set load_l 0.5
+set load_nf 2
+set mn2_w 3.0
+set mn2_nf 1
+set mp2_w 2.0
+set mp2_nf 1
+
+# routing pitches
+set gap 2.5
+set track_pitch 0.8
+set track_w 0.3
+set rail_w 0.5
+
+file mkdir $device_dir
+cellname rename (UNNAMED) $top
+load $top
+snap internal
+
+proc grid {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+proc via1 {x y} { pad m1 $x $y 0.5 0.5; pad via1 $x $y 0.26 0.26; pad m2 $x $y 0.5 0.5 }
+proc via2 {x y} { pad m2 $x $y 0.5 0.5; pad via2 $x $y 0.28 0.28; pad m3 $x $y 0.5 0.5 }
+proc stack {x y} { via1 $x $y; via2 $x $y }
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# shapes are read back from the saved device cell, because magic has no command that lists
+# the shapes of a child
+proc device {name generator x y args} {
+    global top device_dir
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::$generator $name {*}$args
+    set def [instance list celldef $name]
+    set here [pwd]
+    load $def
+    cd $device_dir
+    save $def
+    cd $here
+    load $top
+    set shapes [dict create]
+    set layer ""
+    set file [open $device_dir/$def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list $a $b $c $d]
+        }
+    }
+    close $file
+    set child {}
+    dict for {layer list} $shapes {
+        if {$layer eq "checkpaint"} { continue }
+        foreach r $list {
+            if {$child eq {}} { set child $r }
+            lassign $child a b c d
+            lassign $r e f g h
+            set child [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+        }
+    }
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set dx [expr {($bx1 - [lindex $child 0]) * 0.005}]
+    set dy [expr {($by1 - [lindex $child 1]) * 0.005}]
+    set result [dict create]
+    foreach layer {viali polycont} {
+        set list {}
+        if {[dict exists $shapes $layer]} {
+            foreach r [dict get $shapes $layer] {
+                lassign $r a b c d
+                lappend list [list [expr {$a * 0.005 + $dx}] [expr {$b * 0.005 + $dy}] \
+                                   [expr {$c * 0.005 + $dx}] [expr {$d * 0.005 + $dy}]]
+            }
+        }
+        dict set result $layer [lsort -real -index 0 $list]
+    }
+    dict set result bbox [list [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]
+    return $result
+}
+
+# a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
+# strips joined by a bar above and the odd ones by a bar below (swapped by flip)
+proc mos {name generator x y w l nf {flip 0} {tie 0}} {
+    set d [device $name $generator $x $y w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
+    set strips [dict get $d viali]
+    set gates [dict get $d polycont]
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set centre [expr {($sy1 + $sy2) / 2.0}]
+    set last [lindex $strips end]
+
+    # gate pads joined in local interconnect
+    set side2 [expr {$sx1 - 0.2}]
+    set side1 [expr {$side2 - 0.29}]
+    set low $centre
+    set high $centre
+    foreach g $gates {
+        lassign $g gx1 gy1 gx2 gy2
+        rect li $side1 $gy1 [expr {$gx2 + 0.08}] $gy2
+        set low [expr {min($low, $gy1)}]
+        set high [expr {max($high, $gy2)}]
+    }
+    rect li $side1 $low $side2 $high
+    set gate_x [expr {($side1 + $side2) / 2.0}]
+    pad mcon $gate_x $centre 0.17 0.17
+    pad m1 $gate_x $centre 0.29 0.29
+
+    # diffusion strips to their bars
+    set top_y [expr {$sy2 + 0.25}]
+    set bottom_y [expr {$sy1 - 0.25}]
+    set ups {}
+    set downs {}
+    set index 0
+    foreach s $strips {
+        lassign $s x1 y1 x2 y2
+        if {($index % 2 == 0) != $flip} {
+            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] [expr {$top_y + 0.25}]
+            lappend ups $x1 $x2
+        } else {
+            rect m1 [expr {$x1 - 0.03}] [expr {$bottom_y - 0.25}] [expr {$x2 + 0.03}] $y2
+            lappend downs $x1 $x2
+        }
+        incr index
+    }
+    set right [expr {[lindex $last 2] + 0.55}]
+    set up1 [expr {[tcl::mathfunc::min {*}$ups] - 0.18}]
+    set up2 [expr {[tcl::mathfunc::max {*}$ups] + 0.18}]
+    set down1 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}]
+    set down2 [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
+    if {$tie} {
+        set up2 $right
+        set down2 $right
+        rect m1 [expr {$right - 0.3}] $bottom_y $right $top_y
+    }
+    hwire m1 [expr {$top_y + 0.25}] $up1 $up2 0.5
+    hwire m1 [expr {$bottom_y - 0.25}] $down1 $down2 0.5
+    return [dict create gate [list $gate_x $centre] \
+        top [list [expr {($up1 + $up2) / 2.0}] [expr {$top_y + 0.25}] $up1 $up2] \
+        bottom [list [expr {($down1 + $down2) / 2.0}] [expr {$bottom_y - 0.25}] $down1 $down2] \
+        bbox [dict get $d bbox] right $right]
+}
+
+# gate pad to a via stack just left of it
+proc gate_stack {device {x2 ""}} {
+    lassign [dict get $device gate] x y
+    if {$x2 eq ""} { set x2 [expr {$x - 0.65}] }
+    hwire m1 $y $x2 $x 0.29
+    stack $x2 $y
+    return [list $x2 $y]
+}
+
+# gates stacked over each other share one column
+proc column {a b} { return [expr {min([lindex [dict get $a gate] 0], [lindex [dict get $b gate] 0]) - 0.65}] }
+
+proc bar_stack {device side {x2 ""}} {
+    lassign [dict get $device $side] x y
+    if {$x2 ne ""} {
+        hwire m1 $y $x $x2 0.5
+        set x $x2
+    }
+    stack $x $y
+    return [list $x $y]
+}
+
+# tap rows with local interconnect and metal1 over them
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psubdiff; set contact psubdiffcont } else { set diff nsubdiff; set contact nsubdiffcont }
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    hwire m1 $y $x1 $x2 0.5
+}
+
+# nmos row, bottoms aligned
+set x 0.0
+set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 $x 0 $mn2_w $length $mn2_nf]
+set x [expr {[dict get $mn2 right] + $gap}]
+set load [mos load sky130_fd_pr__nfet_01v8 $x 0 $load_w $load_l $load_nf 0 1]
+set x [expr {[dict get $load right] + $gap}]
+set mn1 [mos mn1 sky130_fd_pr__nfet_01v8 $x 0 $mn1_w $length $mn1_nf]
+
+# pmos row above the tracks, each over its nmos
+set n_top -1e9
+set n_bottom 1e9
+foreach d [list $mn2 $load $mn1] {
+    set n_top [expr {max($n_top, [lindex [dict get $d top] 1])}]
+    set n_bottom [expr {min($n_bottom, [lindex [dict get $d bottom] 1])}]
+}
+set stage_y [expr {$n_top + 0.8}]
+set out_y [expr {$stage_y + $track_pitch}]
+set in_y [expr {$out_y + $track_pitch}]
+set p_base [expr {$in_y + 0.9}]
+
+proc centre_x {d} { lassign [dict get $d bbox] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
+
+set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [lindex [dict get $mn2 bbox] 0] $p_base $mp2_w $length $mp2_nf]
+set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [expr {[centre_x $mn1] - ([centre_x $mn2] - [lindex [dict get $mn2 bbox] 0])}] $p_base $mp1_w $length $mp1_nf]
+
+# lift the pmos row if its bottom bars reach into the tracks
+set lift [expr {$in_y + 0.8 - min([lindex [dict get $mp2 bottom] 1], [lindex [dict get $mp1 bottom] 1])}]
+if {$lift > 0} { error "pmos row overlaps the tracks by $lift um" }
+
+set p_top -1e9
+foreach d [list $mp2 $mp1] { set p_top [expr {max($p_top, [lindex [dict get $d top] 1])}] }
+
+# cell edges
+set left [expr {[column $mn2 $mp2] - 1.0}]
+set right [expr {[dict get $mn1 right] + 1.0}]
+set vss_y [expr {$n_bottom - 1.0}]
+set vdd_y [expr {$p_top + 1.0}]
+
+# supplies
+tap p $left $right $vss_y
+tap n $left $right $vdd_y
+rect nwell [expr {$left - 0.2}] [expr {$in_y + 0.45}] [expr {$right + 0.2}] [expr {$vdd_y + 0.6}]
+foreach d [list $mn2 $load] {
+    lassign [dict get $d bottom] x y
+    vwire m1 $x $vss_y $y 0.5
+}
+foreach d [list $mp2 $mp1] {
+    lassign [dict get $d top] x y
+    vwire m1 $x $y $vdd_y 0.5
+}
+
+set output_column [column $mn2 $mp2]
+set input_column [column $mn1 $mp1]
+
+# stage: first drain, load gate and both output gates
+set xs {}
+foreach point [list [bar_stack $mn1 top] [bar_stack $mp1 bottom [lindex [dict get $mn1 top] 0]] [gate_stack $load] [gate_stack $mn2 $output_column] [gate_stack $mp2 $output_column]] {
+    lassign $point x y
+    vwire m3 $x $y $stage_y 0.5
+    via2 $x $stage_y
+    lappend xs $x
+}
+hwire m2 $stage_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_w
+
+# in: both first-stage gates
+set xs {}
+foreach point [list [gate_stack $mn1 $input_column] [gate_stack $mp1 $input_column]] {
+    lassign $point x y
+    vwire m3 $x $y $in_y 0.5
+    via2 $x $in_y
+    lappend xs $x
+}
+hwire m2 $in_y $left [tcl::mathfunc::max {*}$xs] $track_w
+
+# out: output drains
+set xs {}
+foreach point [list [bar_stack $mn2 top] [bar_stack $mp2 bottom [lindex [dict get $mn2 top] 0]]] {
+    lassign $point x y
+    vwire m3 $x $y $out_y 0.5
+    via2 $x $out_y
+    lappend xs $x
+}
+hwire m2 $out_y $left [tcl::mathfunc::max {*}$xs] $track_w
+
+# src leaves on the right, toward the ladder
+lassign [dict get $mn1 bottom] x y x1 x2
+hwire m1 $y $x2 $right 0.5
+
+# ports
+pin in m2 $left [expr {$in_y - 0.15}] [expr {$left + 0.5}] [expr {$in_y + 0.15}]
+pin out m2 $left [expr {$out_y - 0.15}] [expr {$left + 0.5}] [expr {$out_y + 0.15}]
+pin src m1 [expr {$right - 0.5}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+pin vdd m1 $left [expr {$vdd_y - 0.25}] [expr {$left + 0.5}] [expr {$vdd_y + 0.25}]
+pin vss m1 $left [expr {$vss_y - 0.25}] [expr {$left + 0.5}] [expr {$vss_y + 0.25}]
+
+# magic's own rules before writing
+select top cell
+drc check
+drc catchup
+set errors [drc listall count total]
+foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
+if {$errors ne "" && $errors > 0} {
+    puts "drc errors: $errors"
+    exit 1
+}
+gds write $out_dir/$top.gds
+quit -noprompt

@@ -1,0 +1,431 @@
+# drawn with the kit's device generators, run by make layout
+
+set top ladder
+set out_dir build/layout
+set device_dir $out_dir/devices
+
+# sizes in um, totals over fingers as in the schematic
+set unit_w 1.41
+set unit_l 0.51
+set length 0.15
+set switch_w(3) 1.5
+set switch_nf(3) 2
+set switch_w(2) 2.4
+set switch_nf(2) 2
+set switch_w(1) 5.0
+set switch_nf(1) 2
+set switch_w(0) 10.0
+set switch_nf(0) 4
+set inverter_n_w 0.42
+set inverter_p_w 0.42
+
+# slot ends from left to right; dummies at both ends, group 8 on the odd slots from src,
+# group 4 on slots 14 10 6 2, group 2 on 4 and 12, group 1 on 8
+set top_net {vss unit3_1 unit2_3 unit3_1 unit1_1 unit3_3 unit2_3 unit3_3 vss unit3_5 unit2_1 unit3_5 unit1_1 unit3_7 unit2_1 unit3_7 vss}
+set bottom_net {vss src tap2 unit3_2 tap2 unit3_2 unit2_2 unit3_4 tap1 unit3_4 unit2_2 unit3_6 tap1 unit3_6 tap3 tap3 vss}
+
+# tracks counted outward from the resistor row
+set top_track {unit3 0 unit2 1 unit1 2 vss 3}
+set bottom_track {unit3 0 unit2 1 tap3 2 tap2 3 tap1 4}
+
+# each bypass switch by bit: the nets on its middle strips and on its outer strips
+set switch_middle(3) src
+set switch_outer(3) tap3
+set switch_middle(2) tap3
+set switch_outer(2) tap2
+set switch_middle(1) tap2
+set switch_outer(1) tap1
+set switch_middle(0) tap1
+set switch_outer(0) vss
+
+set track_pitch 0.8
+set track_w 0.3
+
+file mkdir $device_dir
+cellname rename (UNNAMED) $top
+load $top
+snap internal
+
+proc grid {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+proc via1 {x y} { pad m1 $x $y 0.5 0.5; pad via1 $x $y 0.26 0.26; pad m2 $x $y 0.5 0.5 }
+proc via2 {x y} { pad m2 $x $y 0.5 0.5; pad via2 $x $y 0.28 0.28; pad m3 $x $y 0.5 0.5 }
+proc stack {x y} { via1 $x $y; via2 $x $y }
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# shapes are read back from the saved device cell, because magic has no command that lists
+# the shapes of a child
+proc device {name generator x y align args} {
+    global top device_dir
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sky130::$generator $name {*}$args
+    set def [instance list celldef $name]
+    set here [pwd]
+    load $def
+    cd $device_dir
+    save $def
+    cd $here
+    load $top
+    set shapes [dict create]
+    set layer ""
+    set file [open $device_dir/$def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list $a $b $c $d]
+        }
+    }
+    close $file
+    set child {}
+    dict for {layer list} $shapes {
+        if {$layer eq "checkpaint"} { continue }
+        foreach r $list {
+            if {$child eq {}} { set child $r }
+            lassign $child a b c d
+            lassign $r e f g h
+            set child [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+        }
+    }
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set dx [expr {($bx1 - [lindex $child 0]) * 0.005}]
+    set dy [expr {($by1 - [lindex $child 1]) * 0.005}]
+
+    # align {strip x top}: move the instance so that one contact's centre and top land there
+    if {$align ne ""} {
+        lassign $align index ax ay
+        set contacts [lsort -real -index 0 [dict get $shapes viali]]
+        lassign [lindex $contacts $index] a b c d
+        set mx 0.0
+        set my 0.0
+        if {$ax ne ""} { set mx [expr {round(($ax - (($a + $c) * 0.0025 + $dx)) * 200.0) / 200.0}] }
+        if {$ay ne ""} { set my [expr {round(($ay - ($d * 0.005 + $dy)) * 200.0) / 200.0}] }
+        select cell $name
+        if {$mx > 0} { move e [grid $mx] } elseif {$mx < 0} { move w [grid [expr {-$mx}]] }
+        if {$my > 0} { move n [grid $my] } elseif {$my < 0} { move s [grid [expr {-$my}]] }
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set dx [expr {$dx + $mx}]
+        set dy [expr {$dy + $my}]
+    }
+    set result [dict create]
+    foreach layer {viali polycont} {
+        set list {}
+        if {[dict exists $shapes $layer]} {
+            foreach r [dict get $shapes $layer] {
+                lassign $r a b c d
+                lappend list [list [expr {$a * 0.005 + $dx}] [expr {$b * 0.005 + $dy}] \
+                                   [expr {$c * 0.005 + $dx}] [expr {$d * 0.005 + $dy}]]
+            }
+        }
+        dict set result $layer [lsort -real -index 0 $list]
+    }
+    dict set result bbox [list [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]
+    return $result
+}
+
+# a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
+# strips joined by a bar above and the odd ones by a bar below (swapped by flip)
+proc mos {name generator align w l nf {flip 0} {tie 0}} {
+    set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
+    set strips [dict get $d viali]
+    set gates [dict get $d polycont]
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set centre [expr {($sy1 + $sy2) / 2.0}]
+    set last [lindex $strips end]
+
+    # gate pads joined in local interconnect
+    set side2 [expr {$sx1 - 0.2}]
+    set side1 [expr {$side2 - 0.29}]
+    set low $centre
+    set high $centre
+    foreach g $gates {
+        lassign $g gx1 gy1 gx2 gy2
+        rect li $side1 $gy1 [expr {$gx2 + 0.08}] $gy2
+        set low [expr {min($low, $gy1)}]
+        set high [expr {max($high, $gy2)}]
+    }
+    rect li $side1 $low $side2 $high
+    set gate_x [expr {($side1 + $side2) / 2.0}]
+    pad mcon $gate_x $centre 0.17 0.17
+    pad m1 $gate_x $centre 0.29 0.29
+
+    # diffusion strips to their bars
+    set top_y [expr {$sy2 + 0.25}]
+    set bottom_y [expr {$sy1 - 0.25}]
+    set ups {}
+    set downs {}
+    set index 0
+    foreach s $strips {
+        lassign $s x1 y1 x2 y2
+        if {($index % 2 == 0) != $flip} {
+            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] [expr {$top_y + 0.25}]
+            lappend ups $x1 $x2
+        } else {
+            rect m1 [expr {$x1 - 0.03}] [expr {$bottom_y - 0.25}] [expr {$x2 + 0.03}] $y2
+            lappend downs $x1 $x2
+        }
+        incr index
+    }
+    set right [expr {[lindex $last 2] + 0.55}]
+    set up1 [expr {[tcl::mathfunc::min {*}$ups] - 0.18}]
+    set up2 [expr {[tcl::mathfunc::max {*}$ups] + 0.18}]
+    set down1 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}]
+    set down2 [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
+    if {$tie} {
+        set up2 $right
+        set down2 $right
+        rect m1 [expr {$right - 0.3}] $bottom_y $right $top_y
+    }
+    hwire m1 [expr {$top_y + 0.25}] $up1 $up2 0.5
+    hwire m1 [expr {$bottom_y - 0.25}] $down1 $down2 0.5
+    return [dict create gate [list $gate_x $centre] \
+        top [list [expr {($up1 + $up2) / 2.0}] [expr {$top_y + 0.25}] $up1 $up2] \
+        bottom [list [expr {($down1 + $down2) / 2.0}] [expr {$bottom_y - 0.25}] $down1 $down2] \
+        bbox [dict get $d bbox] right $right]
+}
+
+# gate pad to a via stack just left of it
+proc gate_stack {device {x2 ""}} {
+    lassign [dict get $device gate] x y
+    if {$x2 eq ""} { set x2 [expr {$x - 0.65}] }
+    hwire m1 $y $x2 $x 0.29
+    stack $x2 $y
+    return [list $x2 $y]
+}
+
+proc bar_stack {device side {x2 ""}} {
+    lassign [dict get $device $side] x y
+    if {$x2 ne ""} {
+        hwire m1 $y $x $x2 0.5
+        set x $x2
+    }
+    stack $x $y
+    return [list $x $y]
+}
+
+# tap rows with local interconnect and metal1 over them
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psubdiff; set contact psubdiffcont } else { set diff nsubdiff; set contact nsubdiffcont }
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    hwire m1 $y $x1 $x2 0.5
+}
+
+# resistor row in one guard ring
+set suffix [string map {. p} [format %.2f $unit_w]]
+set slots [llength $top_net]
+set row [device row sky130_fd_pr__res_high_po_$suffix 0 0 "" w $unit_w l $unit_l nx $slots m 1 guard 1]
+lassign [dict get $row bbox] rx1 ry1 rx2 ry2
+set row_centre [expr {($ry1 + $ry2) / 2.0}]
+set top_pads {}
+set bottom_pads {}
+foreach r [dict get $row viali] {
+    if {[lindex $r 1] > $row_centre} { lappend top_pads $r } else { lappend bottom_pads $r }
+}
+set top_pads [lsort -real -index 0 $top_pads]
+set bottom_pads [lsort -real -index 0 $bottom_pads]
+
+# guard ring local interconnect, 0.18 inside the well edge
+set ring_top [expr {$ry2 - 0.265}]
+set ring_bottom [expr {$ry1 + 0.265}]
+
+proc family {net} { return [regsub {_\d+$} $net ""] }
+proc pad_x {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+proc top_y {net} {
+    global ry2 top_track track_pitch
+    return [expr {$ry2 + 0.5 + [dict get $top_track [family $net]] * $track_pitch}]
+}
+proc bottom_y {net} {
+    global ry1 bottom_track track_pitch
+    return [expr {$ry1 - 0.5 - [dict get $bottom_track [family $net]] * $track_pitch}]
+}
+
+# top ends to their tracks
+set spans [dict create]
+for {set i 0} {$i < $slots} {incr i} {
+    set net [lindex $top_net $i]
+    set r [lindex $top_pads $i]
+    set x [pad_x $r]
+    set y [top_y $net]
+    vwire m1 $x [lindex $r 1] [expr {$y + 0.25}] 0.5
+    via1 $x $y
+    if {$net eq "vss"} { pad mcon $x $ring_top 0.17 0.17 }
+    dict lappend spans $net $x
+}
+dict for {net xs} $spans {
+    hwire m2 [top_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_w
+}
+
+# bottom ends to their tracks; src goes straight down to its switch
+set spans [dict create]
+for {set i 0} {$i < $slots} {incr i} {
+    set net [lindex $bottom_net $i]
+    set r [lindex $bottom_pads $i]
+    set x [pad_x $r]
+    if {$net eq "vss"} {
+        vwire m1 $x [expr {$ring_bottom - 0.2}] [lindex $r 3] 0.5
+        pad mcon $x $ring_bottom 0.17 0.17
+    } elseif {$net eq "src"} {
+        set src_x $x
+        set src_pad_y [lindex $r 3]
+    } else {
+        set y [bottom_y $net]
+        vwire m1 $x [expr {$y - 0.25}] [lindex $r 3] 0.5
+        via1 $x $y
+        dict lappend spans $net $x
+    }
+}
+set last_track [tcl::mathfunc::max {*}[dict values $bottom_track]]
+set switch_top_y [expr {$ry1 - 0.5 - $last_track * $track_pitch - 1.3}]
+
+# bypass switches; bit 3 sits just under src so that src stays short, and its outer strips
+# drop to their bus from the middle of its bottom bar
+set strip_x $src_x
+set strip_index 1
+set top_y [expr {$ring_bottom - 1.25}]
+set rising {}
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set s [mos switch$bit sky130_fd_pr__nfet_01v8 [list $strip_index $strip_x $top_y] \
+        $switch_w($bit) $length $switch_nf($bit) 1]
+    set switch($bit) $s
+    set right_column [expr {[dict get $s right] + 0.3}]
+    if {$bit == 3} {
+        lappend rising $switch_outer($bit) [bar_stack $s bottom]
+    } elseif {$switch_outer($bit) ne "vss"} {
+        lappend rising $switch_outer($bit) [bar_stack $s bottom $right_column]
+    }
+    if {$switch_middle($bit) ne "src"} { lappend rising $switch_middle($bit) [bar_stack $s top] }
+    set strip_x [expr {$right_column + 2.2}]
+    set strip_index 0
+    set top_y $switch_top_y
+}
+
+# metal3 columns onto the buses
+foreach {net point} $rising {
+    lassign $point x y
+    set bus_y [bottom_y $net]
+    vwire m3 $x $y $bus_y 0.5
+    via2 $x $bus_y
+    dict lappend spans $net $x
+}
+dict for {net xs} $spans {
+    hwire m2 [bottom_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_w
+}
+
+# src from its unit to the bit 3 switch and out to the left edge
+lassign [dict get $switch(3) top] sx sy sx1 sx2
+vwire m1 $src_x $sy $src_pad_y 0.5
+set left [expr {$rx1 - 1.0}]
+hwire m1 $sy $left $sx2 0.5
+
+# substrate rail under the switches
+set switch_low 1e9
+foreach bit {0 1 2 3} { set switch_low [expr {min($switch_low, [lindex [dict get $switch($bit) bottom] 1])}] }
+set vss_y [expr {$switch_low - 1.0}]
+lassign [dict get $switch(0) bottom] x y
+vwire m1 $x $vss_y $y 0.5
+
+# bit inverters under their switches' gates
+set inverter_top [expr {$vss_y - 1.2}]
+set d_columns {}
+set inverter_low 1e9
+foreach bit {0 1 2 3} {
+    set g [lindex [gate_stack $switch($bit)] 0]
+    set n [mos inverter_n$bit sky130_fd_pr__nfet_01v8 [list 0 $g $inverter_top] $inverter_n_w $length 1 1]
+    set inverter_n($bit) $n
+    lassign [dict get $n top] x y
+    vwire m1 $x $y $vss_y 0.5
+    set inverter_low [expr {min($inverter_low, [lindex [dict get $n bottom] 1])}]
+}
+set p_top [expr {$inverter_low - 2.0}]
+set p_low 1e9
+foreach bit {0 1 2 3} {
+    set n $inverter_n($bit)
+    set g [lindex [gate_stack $switch($bit)] 0]
+    set p [mos inverter_p$bit sky130_fd_pr__pfet_01v8 [list 0 $g $p_top] $inverter_p_w $length 1 0]
+    set inverter_p($bit) $p
+
+    # output up to the switch gate
+    lassign [dict get $n bottom] x ny
+    lassign [dict get $p top] x py
+    vwire m1 $g $py $ny 0.23
+    stack $g $ny
+    lassign [dict get $switch($bit) gate] gx gy
+    vwire m3 $g $ny $gy 0.5
+
+    # input from both gates
+    set d_x [expr {[lindex [dict get $n gate] 0] - 0.65}]
+    lassign [dict get $n gate] gx gy_n
+    lassign [dict get $p gate] gx gy_p
+    hwire m1 $gy_n $d_x $gx 0.29
+    hwire m1 $gy_p $d_x $gx 0.29
+    vwire m1 $d_x $gy_p $gy_n 0.29
+    set d_y($bit) [expr {($gy_n + $gy_p) / 2.0}]
+    set d_column($bit) $d_x
+    set p_low [expr {min($p_low, [lindex [dict get $p bottom] 1])}]
+}
+set vdd_y [expr {$p_low - 1.0}]
+foreach bit {0 1 2 3} {
+    lassign [dict get $inverter_p($bit) bottom] x y
+    vwire m1 $x $vdd_y $y 0.5
+}
+
+# cell edges and supplies
+set right [expr {$rx2 + 2.0}]
+set bottom [expr {$vdd_y - 1.5}]
+tap p $left $right $vss_y
+tap n $left $right $vdd_y
+rect nwell [expr {$left - 0.2}] [expr {$vdd_y - 0.6}] [expr {$right + 0.2}] [expr {$p_top + 0.6}]
+
+# top vss track down the right side to the rail
+set vss_column [expr {$rx2 + 1.0}]
+hwire m2 [top_y vss] [expr {$rx2 - 1.0}] $vss_column $track_w
+via2 $vss_column [top_y vss]
+vwire m3 $vss_column $vss_y [top_y vss] 0.5
+stack $vss_column $vss_y
+
+# ports
+lassign [dict get $switch(3) top] sx sy
+pin src m1 $left [expr {$sy - 0.25}] [expr {$left + 0.5}] [expr {$sy + 0.25}]
+foreach bit {0 1 2 3} {
+    via1 $d_column($bit) $d_y($bit)
+    vwire m2 $d_column($bit) $bottom $d_y($bit) 0.3
+    pin d$bit m2 [expr {$d_column($bit) - 0.15}] $bottom [expr {$d_column($bit) + 0.15}] [expr {$bottom + 0.5}]
+}
+pin vdd m1 $left [expr {$vdd_y - 0.25}] [expr {$left + 0.5}] [expr {$vdd_y + 0.25}]
+pin vss m1 $left [expr {$vss_y - 0.25}] [expr {$left + 0.5}] [expr {$vss_y + 0.25}]
+
+# magic's own rules before writing
+select top cell
+drc check
+drc catchup
+set errors [drc listall count total]
+foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
+if {$errors ne "" && $errors > 0} {
+    puts "drc errors: $errors"
+    exit 1
+}
+gds write $out_dir/$top.gds
+quit -noprompt
