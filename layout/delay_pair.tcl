@@ -19,7 +19,7 @@ set mp2_w 2.0
 set mp2_nf 1
 
 # routing pitches
-set gap 2.5
+set gap 1.8
 set track_pitch 0.8
 set track_w 0.3
 set rail_w 0.5
@@ -56,7 +56,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # shapes are read back from the saved device cell, because magic has no command that lists
 # the shapes of a child
-proc device {name generator x y args} {
+proc device {name generator x y align args} {
     global top device_dir
     box [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::$generator $name {*}$args
@@ -92,6 +92,24 @@ proc device {name generator x y args} {
     select clear
     set dx [expr {($bx1 - [lindex $child 0]) * 0.005}]
     set dy [expr {($by1 - [lindex $child 1]) * 0.005}]
+
+    # align {strip x top}: move the instance so that one contact's centre and top land there
+    if {$align ne ""} {
+        lassign $align index ax ay
+        set contacts [lsort -real -index 0 [dict get $shapes viali]]
+        lassign [lindex $contacts $index] a b c d
+        set mx 0.0
+        set my 0.0
+        if {$ax ne ""} { set mx [expr {round(($ax - (($a + $c) * 0.0025 + $dx)) * 200.0) / 200.0}] }
+        if {$ay ne ""} { set my [expr {round(($ay - ($d * 0.005 + $dy)) * 200.0) / 200.0}] }
+        select cell $name
+        if {$mx > 0} { move e [grid $mx] } elseif {$mx < 0} { move w [grid [expr {-$mx}]] }
+        if {$my > 0} { move n [grid $my] } elseif {$my < 0} { move s [grid [expr {-$my}]] }
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set dx [expr {$dx + $mx}]
+        set dy [expr {$dy + $my}]
+    }
     set result [dict create]
     foreach layer {viali polycont} {
         set list {}
@@ -110,29 +128,45 @@ proc device {name generator x y args} {
 
 # a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
 # strips joined by a bar above and the odd ones by a bar below (swapped by flip)
-proc mos {name generator x y w l nf {flip 0} {tie 0}} {
-    set d [device $name $generator $x $y w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
+proc mos {name generator align w l nf {flip 0} {tie 0}} {
+    set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
     set strips [dict get $d viali]
     set gates [dict get $d polycont]
     lassign [lindex $strips 0] sx1 sy1 sx2 sy2
     set centre [expr {($sy1 + $sy2) / 2.0}]
     set last [lindex $strips end]
 
-    # gate pads joined in local interconnect
-    set side2 [expr {$sx1 - 0.2}]
+    # gate pads joined in local interconnect; where every finger has a top contact the bottom
+    # row is left unconnected and the pickup moves out past the top bar
+    set top_gates {}
+    foreach g $gates { if {[lindex $g 1] > $centre} { lappend top_gates $g } }
+    set single [expr {[llength $top_gates] == $nf}]
+    if {$single} {
+        set gates $top_gates
+        set side2 [expr {$sx1 - 0.4}]
+    } else {
+        set side2 [expr {$sx1 - 0.2}]
+    }
     set side1 [expr {$side2 - 0.29}]
-    set low $centre
-    set high $centre
+    set low 1e9
+    set high -1e9
     foreach g $gates {
         lassign $g gx1 gy1 gx2 gy2
         rect li $side1 $gy1 [expr {$gx2 + 0.08}] $gy2
         set low [expr {min($low, $gy1)}]
         set high [expr {max($high, $gy2)}]
     }
+    if {$single} {
+        set pickup [expr {($low + $high) / 2.0}]
+        set low [expr {$pickup - 0.145}]
+        set high [expr {$pickup + 0.145}]
+    } else {
+        set pickup $centre
+    }
     rect li $side1 $low $side2 $high
     set gate_x [expr {($side1 + $side2) / 2.0}]
-    pad mcon $gate_x $centre 0.17 0.17
-    pad m1 $gate_x $centre 0.29 0.29
+    pad mcon $gate_x $pickup 0.17 0.17
+    pad m1 $gate_x $pickup 0.29 0.29
 
     # diffusion strips to their bars
     set top_y [expr {$sy2 + 0.25}]
@@ -163,10 +197,10 @@ proc mos {name generator x y w l nf {flip 0} {tie 0}} {
     }
     hwire m1 [expr {$top_y + 0.25}] $up1 $up2 0.5
     hwire m1 [expr {$bottom_y - 0.25}] $down1 $down2 0.5
-    return [dict create gate [list $gate_x $centre] \
+    return [dict create gate [list $gate_x $pickup] \
         top [list [expr {($up1 + $up2) / 2.0}] [expr {$top_y + 0.25}] $up1 $up2] \
         bottom [list [expr {($down1 + $down2) / 2.0}] [expr {$bottom_y - 0.25}] $down1 $down2] \
-        bbox [dict get $d bbox] right $right]
+        bbox [dict get $d bbox] right $right strips [lmap s $strips { expr {([lindex $s 0] + [lindex $s 2]) / 2.0} }]]
 }
 
 # gate pad to a via stack just left of it
@@ -177,9 +211,6 @@ proc gate_stack {device {x2 ""}} {
     stack $x2 $y
     return [list $x2 $y]
 }
-
-# gates stacked over each other share one column
-proc column {a b} { return [expr {min([lindex [dict get $a gate] 0], [lindex [dict get $b gate] 0]) - 0.65}] }
 
 proc bar_stack {device side {x2 ""}} {
     lassign [dict get $device $side] x y
@@ -201,15 +232,17 @@ proc tap {kind x1 x2 y} {
     hwire m1 $y $x1 $x2 0.5
 }
 
-# nmos row, bottoms aligned
-set x 0.0
-set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 $x 0 $mn2_w $length $mn2_nf]
-set x [expr {[dict get $mn2 right] + $gap}]
-set load [mos load sky130_fd_pr__nfet_01v8 $x 0 $load_w $load_l $load_nf 0 1]
-set x [expr {[dict get $load right] + $gap}]
-set mn1 [mos mn1 sky130_fd_pr__nfet_01v8 $x 0 $mn1_w $length $mn1_nf]
+# gates stacked over each other share one column
+proc column {a b} { return [expr {min([lindex [dict get $a gate] 0], [lindex [dict get $b gate] 0]) - 0.65}] }
 
-# pmos row above the tracks, each over its nmos
+# nmos row with the strip tops level, each device's first strip a gap past the last one
+set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 [list 0 0.0 0.0] $mn2_w $length $mn2_nf]
+set x [expr {[dict get $mn2 right] + $gap}]
+set load [mos load sky130_fd_pr__nfet_01v8 [list 0 $x 0.0] $load_w $load_l $load_nf 0 1]
+set x [expr {[dict get $load right] + $gap}]
+set mn1 [mos mn1 sky130_fd_pr__nfet_01v8 [list 0 $x 0.0] $mn1_w $length $mn1_nf]
+
+# tracks over the nmos row
 set n_top -1e9
 set n_bottom 1e9
 foreach d [list $mn2 $load $mn1] {
@@ -219,16 +252,12 @@ foreach d [list $mn2 $load $mn1] {
 set stage_y [expr {$n_top + 0.8}]
 set out_y [expr {$stage_y + $track_pitch}]
 set in_y [expr {$out_y + $track_pitch}]
-set p_base [expr {$in_y + 0.9}]
 
-proc centre_x {d} { lassign [dict get $d bbox] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
-
-set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [lindex [dict get $mn2 bbox] 0] $p_base $mp2_w $length $mp2_nf]
-set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [expr {[centre_x $mn1] - ([centre_x $mn2] - [lindex [dict get $mn2 bbox] 0])}] $p_base $mp1_w $length $mp1_nf]
-
-# lift the pmos row if its bottom bars reach into the tracks
-set lift [expr {$in_y + 0.8 - min([lindex [dict get $mp2 bottom] 1], [lindex [dict get $mp1 bottom] 1])}]
-if {$lift > 0} { error "pmos row overlaps the tracks by $lift um" }
+# pmos row over the tracks, strip bottoms level, each over its nmos
+proc strip_x {d} { return [lindex [dict get $d strips] 0] }
+set p_bottom [expr {$in_y + 1.55}]
+set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn2] [expr {$p_bottom + $mp2_w / $mp2_nf}]] $mp2_w $length $mp2_nf]
+set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn1] [expr {$p_bottom + $mp1_w / $mp1_nf}]] $mp1_w $length $mp1_nf]
 
 set p_top -1e9
 foreach d [list $mp2 $mp1] { set p_top [expr {max($p_top, [lindex [dict get $d top] 1])}] }

@@ -153,21 +153,37 @@ proc mos {name generator align w l nf {flip 0} {tie 0}} {
     set centre [expr {($sy1 + $sy2) / 2.0}]
     set last [lindex $strips end]
 
-    # gate pads joined in local interconnect
-    set side2 [expr {$sx1 - 0.2}]
+    # gate pads joined in local interconnect; where every finger has a top contact the bottom
+    # row is left unconnected and the pickup moves out past the top bar
+    set top_gates {}
+    foreach g $gates { if {[lindex $g 1] > $centre} { lappend top_gates $g } }
+    set single [expr {[llength $top_gates] == $nf}]
+    if {$single} {
+        set gates $top_gates
+        set side2 [expr {$sx1 - 0.4}]
+    } else {
+        set side2 [expr {$sx1 - 0.2}]
+    }
     set side1 [expr {$side2 - 0.29}]
-    set low $centre
-    set high $centre
+    set low 1e9
+    set high -1e9
     foreach g $gates {
         lassign $g gx1 gy1 gx2 gy2
         rect li $side1 $gy1 [expr {$gx2 + 0.08}] $gy2
         set low [expr {min($low, $gy1)}]
         set high [expr {max($high, $gy2)}]
     }
+    if {$single} {
+        set pickup [expr {($low + $high) / 2.0}]
+        set low [expr {$pickup - 0.145}]
+        set high [expr {$pickup + 0.145}]
+    } else {
+        set pickup $centre
+    }
     rect li $side1 $low $side2 $high
     set gate_x [expr {($side1 + $side2) / 2.0}]
-    pad mcon $gate_x $centre 0.17 0.17
-    pad m1 $gate_x $centre 0.29 0.29
+    pad mcon $gate_x $pickup 0.17 0.17
+    pad m1 $gate_x $pickup 0.29 0.29
 
     # diffusion strips to their bars
     set top_y [expr {$sy2 + 0.25}]
@@ -198,10 +214,10 @@ proc mos {name generator align w l nf {flip 0} {tie 0}} {
     }
     hwire m1 [expr {$top_y + 0.25}] $up1 $up2 0.5
     hwire m1 [expr {$bottom_y - 0.25}] $down1 $down2 0.5
-    return [dict create gate [list $gate_x $centre] \
+    return [dict create gate [list $gate_x $pickup] \
         top [list [expr {($up1 + $up2) / 2.0}] [expr {$top_y + 0.25}] $up1 $up2] \
         bottom [list [expr {($down1 + $down2) / 2.0}] [expr {$bottom_y - 0.25}] $down1 $down2] \
-        bbox [dict get $d bbox] right $right]
+        bbox [dict get $d bbox] right $right strips [lmap s $strips { expr {([lindex $s 0] + [lindex $s 2]) / 2.0} }]]
 }
 
 # gate pad to a via stack just left of it
