@@ -128,7 +128,7 @@ proc device {name generator x y align args} {
 
 # a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
 # strips joined by a bar above and the odd ones by a bar below (swapped by flip)
-proc mos {name generator align w l nf {flip 0} {tie 0}} {
+proc mos {name generator align w l nf {flip 0} {tie 0} {gate_row top}} {
     set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
     set strips [dict get $d viali]
     set gates [dict get $d polycont]
@@ -136,13 +136,15 @@ proc mos {name generator align w l nf {flip 0} {tie 0}} {
     set centre [expr {($sy1 + $sy2) / 2.0}]
     set last [lindex $strips end]
 
-    # gate pads joined in local interconnect; where every finger has a top contact the bottom
-    # row is left unconnected and the pickup moves out past the top bar
-    set top_gates {}
-    foreach g $gates { if {[lindex $g 1] > $centre} { lappend top_gates $g } }
-    set single [expr {[llength $top_gates] == $nf}]
+    # gate pads joined in local interconnect; where every finger has a contact in each row only
+    # gate_row is joined, and the pickup moves out past that row's bar
+    set row_gates {}
+    foreach g $gates {
+        if {([lindex $g 1] > $centre) == ($gate_row eq "top")} { lappend row_gates $g }
+    }
+    set single [expr {[llength $row_gates] == $nf}]
     if {$single} {
-        set gates $top_gates
+        set gates $row_gates
         set side2 [expr {$sx1 - 0.4}]
     } else {
         set side2 [expr {$sx1 - 0.2}]
@@ -256,8 +258,8 @@ set in_y [expr {$out_y + $track_pitch}]
 # pmos row over the tracks, strip bottoms level, each over its nmos
 proc strip_x {d} { return [lindex [dict get $d strips] 0] }
 set p_bottom [expr {$in_y + 1.55}]
-set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn2] [expr {$p_bottom + $mp2_w / $mp2_nf}]] $mp2_w $length $mp2_nf]
-set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn1] [expr {$p_bottom + $mp1_w / $mp1_nf}]] $mp1_w $length $mp1_nf]
+set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn2] [expr {$p_bottom + $mp2_w / $mp2_nf}]] $mp2_w $length $mp2_nf 0 0 bottom]
+set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn1] [expr {$p_bottom + $mp1_w / $mp1_nf}]] $mp1_w $length $mp1_nf 0 0 bottom]
 
 set p_top -1e9
 foreach d [list $mp2 $mp1] { set p_top [expr {max($p_top, [lindex [dict get $d top] 1])}] }

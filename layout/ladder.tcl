@@ -145,7 +145,7 @@ proc device {name generator x y align args} {
 
 # a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
 # strips joined by a bar above and the odd ones by a bar below (swapped by flip)
-proc mos {name generator align w l nf {flip 0} {tie 0}} {
+proc mos {name generator align w l nf {flip 0} {tie 0} {gate_row top}} {
     set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0]
     set strips [dict get $d viali]
     set gates [dict get $d polycont]
@@ -153,13 +153,15 @@ proc mos {name generator align w l nf {flip 0} {tie 0}} {
     set centre [expr {($sy1 + $sy2) / 2.0}]
     set last [lindex $strips end]
 
-    # gate pads joined in local interconnect; where every finger has a top contact the bottom
-    # row is left unconnected and the pickup moves out past the top bar
-    set top_gates {}
-    foreach g $gates { if {[lindex $g 1] > $centre} { lappend top_gates $g } }
-    set single [expr {[llength $top_gates] == $nf}]
+    # gate pads joined in local interconnect; where every finger has a contact in each row only
+    # gate_row is joined, and the pickup moves out past that row's bar
+    set row_gates {}
+    foreach g $gates {
+        if {([lindex $g 1] > $centre) == ($gate_row eq "top")} { lappend row_gates $g }
+    }
+    set single [expr {[llength $row_gates] == $nf}]
     if {$single} {
-        set gates $top_gates
+        set gates $row_gates
         set side2 [expr {$sx1 - 0.4}]
     } else {
         set side2 [expr {$sx1 - 0.2}]
@@ -369,7 +371,7 @@ set d_columns {}
 set inverter_low 1e9
 foreach bit {0 1 2 3} {
     set g [lindex [gate_stack $switch($bit)] 0]
-    set n [mos inverter_n$bit sky130_fd_pr__nfet_01v8 [list 0 $g $inverter_top] $inverter_n_w $length 1 1]
+    set n [mos inverter_n$bit sky130_fd_pr__nfet_01v8 [list 0 $g $inverter_top] $inverter_n_w $length 1 1 0 bottom]
     set inverter_n($bit) $n
     lassign [dict get $n top] x y
     vwire m1 $x $y $vss_y 0.5
