@@ -4,10 +4,14 @@ COSIM_DIR := build/cosim
 CONFIG := signoff/stillpulse.toml
 CROSSINGS := sf,fs,sf_low_cold,fs_high_hot,ff_high_hot_slow_passives,ss_low_cold_fast_passives,ff_low_hot_fast_passives,ss_high_cold_slow_passives
 JOBS ?= 4
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+DRAWN := ladder delay_pair
 
-.PHONY: all cosim test typical crossings signoff clean
+.PHONY: all cosim layout picture test typical crossings signoff clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_DIR)/sequencer.vvp
 
@@ -15,6 +19,19 @@ cosim: $(COSIM_DIR)/sequencer.vvp
 $(COSIM_DIR)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -s sequencer -o $@ $<
+
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+# a script error or a magic drc error leaves no gds behind
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/$*.log 2>&1 < /dev/null
+	test -f $@
+
+# the drawn core, delay pair left of the ladder
+picture: layout
+	$(PYTHON_EXE) layout/render.py doc/core.png $(LAYOUT_DIR)/delay_pair.gds $(LAYOUT_DIR)/ladder.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
