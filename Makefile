@@ -42,10 +42,10 @@ typical: cosim
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 
 # each block's shortest testbench once at every crossing, recorded in doc/design_notes.rst
-crossings: cosim
+crossings: cosim layout
 	signoff sim signoff/crossings.toml delay ladder pulse standby --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 clean:
