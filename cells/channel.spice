@@ -17,7 +17,7 @@ Xshaper tap_a tap_b tap_c tap_d tap_e tap_f out vddv vss shaper
 * estimated wire loads between blocks, removed once the channel is drawn
 Cwire_squared squared vss 1f
 Cwire_delayed delayed vss 1f
-Cwire_src src vss 0.3f
+Cwire_src src vss 1f
 Cwire_pulse pulse vss 1f
 Cwire_tap_a tap_a vss 2f
 Cwire_tap_b tap_b vss 2f
