@@ -8,7 +8,7 @@ XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=8.2 L=0.5 nf=4 ad=1.189 as=1.784 pd=9.36 ps=14.04 $ about 30 ff, sets the 14 ps step against the 254 ohm unit
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=8.2 L=0.5 nf=4 ad=1.189 as=1.784 pd=9.36 ps=14.04 $ about 34 ff of gate, sets the 13 ps step against the 254 ohm unit
 
 * output stage
 XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low switching point, so stage is read in its resistive decay

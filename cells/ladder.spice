@@ -38,7 +38,7 @@ XMS0 tap1 bypass0 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5
 * takes a like charge while the group is inserted and none while it is shorted. The areas were
 * set at tt against the unit poly and switch channels, and being capacitors they follow the
 * capacitor corner together with the poly.
-XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ about 22 ff, group 8
+XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=3.45 L=3.45 $ about 24 ff, group 8
 XCB2 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ about 22 ff
 XCB1 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 $ about 9 ff
 XCB0 tap1 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ about 4 ff
