@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut of the channel, with its cause and
-the fix. Figures are from the schematic with estimated wire loads, on the testbench named.
+Each entry is a failure met while designing the channel, with its cause and the fix. Each figure
+names its testbench and whether it comes from the schematic, with estimated wire loads, or from
+the extracted layout. Entries for the first cut come first in each section, and the later ones
+record the crossings and the drawn core.
 
 Programmable delay
 ------------------
@@ -70,6 +72,38 @@ Low band at 20.2 dB at ss_cold in the channel
    changes sign with temperature, so it cannot be removed at both slow corners by width alone.
    nfet d was trimmed from 2.5 to 2.4 um, which gives 22.4 dB at ss_cold, 23.5 dB at ss_hot and
    22.6 dB at ff_hot.
+
+Lobe balance that followed the P/N ratio
+   On ``sweep`` (schematic) the content under 1 GHz lay 18.9 dB under the peak at sf, 17.6 dB at
+   fs, 12.9 dB at sf 1.62 V 0 C and 15.3 dB at fs 1.98 V 70 C, against 20. Lobes a, c and e came
+   from PMOS and b, d and f from NMOS, so a P/N skew scaled one polarity against the other, and
+   the current-driven node x offered no high-pass to remove the net area. The shaper was rebuilt
+   so that each lobe is the charge of unit MIM capacitors into ``out``, driven rail to rail by a
+   CMOS driver from its tap. A capacitor returns on the tap's second edge the charge it passed on
+   the first, so the pulse has no net area at any P/N ratio. The weights 1, 4, 6, 4 and 1 on five
+   taps of alternating polarity give spikes of 1, 5, 10, 10, 5 and 1, and the bias divider and
+   node x are gone. On ``pulse`` (schematic) the low band now lies 32.3 to 50.1 dB under the peak
+   at the five corners and the eight crossings.
+
+Tap e lost when the lobe drivers hung on the taps
+   On ``pulse`` at fs_high_hot (schematic) tap e never switched. The chain was overloaded, and a
+   slowly rising positive tap eats the pulse at fs. A pre-driver now stands in front of each
+   lobe driver, and the output stages of cells b and d were widened. The pulse stays 68 to 82 ps
+   wide from tap a to tap e there.
+
+Low band that swung with small size changes
+   On ``pulse`` at tt (schematic) a change of 20 to 40% in one stage's P/N ratio moved the low
+   band from 22 to 46 dB, because the pre-driver and the driver ran at different fanouts and
+   their rise and fall skews added. The pre-driver is now a 0.55 copy of its driver at the same
+   fanout, so the two skews cancel. A common ratio swept from 2.2 to 3.2 kept tt between 39 and
+   46 dB.
+
+Step at the port when the rail came up
+   On ``channel`` at tt and ff_cold (schematic) one quiet window held 32.7 mV peak-to-peak. While
+   the rail ramps, the one-shot and the tap chain sit near mid-rail and resolve at about 1.1 V,
+   and the idle-high lobes (a, c and e, eight capacitor units) then stepped 1.1 V within about
+   150 ps. A res_high_po keeper on each lobe node holds it at its idle level during the ramp,
+   which brings the worst window to 13.7 mV at tt and 15.6 mV at ff_cold.
 
 Sequencer and gated rail
 ------------------------
