@@ -162,3 +162,72 @@ channel did its job at all eight, with no pulse error and a wake-up of 35.2 to 3
      - The ``delay`` and ``ladder`` block testbenches repeated one block sixteen times.
      - A control loop over the codes.
      - Reading the two decks.
+
+Review of the changed shaper
+----------------------------
+
+The rebuilt shaper was read by one reviewer who had only the specification, the plan, the shaper
+and the tap chain, working by hand calculation with a simple model of the port. The failing
+cases below are the reviewer's; the last column says what simulation then showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - While the rail ramps, the tap chain sits near mid-rail and resolves near 1.1 V. The
+       pre-drivers, all fed the same mid-rail level, can set one polarity group of lobes (about
+       83 fF) at the wrong level, and the keepers, built to lose to the drivers, cannot hold it.
+       When the chain resolves, that group swings about 1.1 V in one edge, estimated at 34 to
+       71 mV in a 1 ns window at the port at ff 1.98 V with high passives, against 30 mV.
+     - S1_FIX
+     - S1_COVER
+   * - S2
+     - minor
+     - The idle-high lobes tie the port to the rail through about 83 fF, so a fast rail ramp
+       reaches the port as 50 ohm times 83 fF times its slope.
+     - None needed at the header's ramp of 2 ns or slower, which gives a few millivolts.
+     - ``function`` on ``channel`` at every corner and crossing.
+   * - S3
+     - minor
+     - The plan still describes the old shaper (node x, the divider, the 0.5 pF DC block, six
+       taps, the divider's power).
+     - The README describes the rebuilt block. The plan is the specification owner's document.
+     - Reading.
+   * - S4
+     - minor
+     - The rail's droop during a pulse now reaches the port through the lobe capacitors. A
+       0.1 V droop that recovers in 1 ns takes the low band from 58 to 34 dB in the reviewer's
+       model, and the plan gives the droop no budget.
+     - None. The 19 pF of decoupling on the gated rail holds the droop of the measured pulses,
+       and the low band is judged on the whole channel.
+     - ``lowband`` on ``sweep`` at every corner and crossing.
+   * - S5
+     - minor
+     - Tap e drives only its pre-driver, so the d to e spacing is 10 to 15 ps short of the
+       others.
+     - S5_FIX
+     - ``pulse`` at every corner and crossing.
+   * - S6
+     - minor
+     - Tap a is 2 to 1 while its comment says it has the cells' ratio.
+     - S6_FIX
+     - Reading.
+   * - S7
+     - minor
+     - ``net_area_pct`` now reads zero by construction and no longer watches what sets the
+       low band, which is the width difference between the two lobe polarities.
+     - None yet. The low band itself is a row at every corner and crossing, so a width skew
+       that matters fails it directly.
+     - ``lowband`` on ``sweep``.
+   * - S8
+     - minor
+     - ``out`` carries no estimated wire load inside the shaper, where 16 capacitor plates meet.
+     - S8_FIX
+     - Reading.
