@@ -41,6 +41,74 @@ Full scale over 300 ps at ss_cold in the channel
    node decays more slowly at higher codes. The output pfet was widened to 2 um, which gives
    290 ps at ss_cold and 157.7 ps at ff_hot, and the DNL at ss_cold fell from 0.44 to 0.26 LSB.
 
+Ladder units that could not be drawn
+   The first cut's units (res_high_po W 1.41 um, L 0.4 um) lie under the length that the kit's
+   Magic generator draws, and about 60% of such a unit is contact head. The generator's unit at
+   L 0.5 um also failed Magic's DRC, because it draws the body 0.16 um short (0.34 um against the
+   0.35 um of poly.1a), so 0.51 um is the shortest clean length. The units are now W 2.85 um and
+   L 1.0 um (about 254 ohm at tt, 55% of it body), a kit width close to the lowest resistance
+   times capacitance of any drawable unit whose body carries at least half of it.
+
+Capacitance on ``src`` that no drawable ladder keeps under 10%
+   In the kit's model a unit's poly is about (L + 4.16 um) W 0.106 fF/um2 plus 2 (L + 4.16 um + W)
+   0.0504 fF/um, so every drawable unit whose body is at least half its resistance has a
+   resistance times capacitance of 0.48 ps or more. With the unit times the stage load held near
+   12 ps by the 14 ps step, eight bypassed units alone put 30% of the stage load on ``src``. A
+   lifted bypass switch measures about 1830 ohm um at tt and 2730 ohm um at ss_cold, against 1.3
+   to 2 fF of channel for each micrometre, so its own time constant of 3 to 5 ps against 12 ps
+   keeps its on-resistance over the unit times its capacitance over the stage load at 0.25 or
+   more. Both ratios cannot be small together, so the plan's 10% budget is out of reach for this
+   technique at this step. An AC run at 1 GHz at tt, outside the testbenches, put 32.1 fF on
+   ``src`` at code 7 and 30.6 fF at code 8 against a 43.0 fF stage load (25.5 and 8.2 fF without
+   the group bridges), on the schematic.
+
+Equal switches with the new unit
+   With 8 um switches on every bit the 7 to 8 step on ``sweep`` (schematic, tt) was 2.3 to 3.2 LSB
+   too long, from bit 3's channel charge on ``src`` and three switches in series at code 8. The
+   switches are now 4, 8, 16 and 32 um for bits 3 to 0, so each is the same fraction of its own
+   group, and a cap_mim_m3_1 bridge across each group draws, while the group is inserted, a
+   charge like the one its bypassed poly draws at the codes below it. The group-8 bridge at 22 fF
+   left 0.47 LSB at fs_high_hot, and 24 fF brought it to 0.27 LSB.
+
+Floating switch gates and a capacitor to the bit-3 gate
+   A bit inverter with a weak pfet (L 8 um), meant to let the switch gates follow their channels,
+   left the codes unsettled within the 1.45 ns that ``sweep`` allows after a code change (DNL 5 to
+   8 LSB). A MIM from ``src`` to the bit-3 gate shrank the full scale and left the 7 to 8 step 0.7
+   to 1.1 LSB long. Both were dropped, and the inverter pfets are 1 um.
+
+A 45 fF stage load
+   It gave 326 ps at ss_cold on ``sweep`` (schematic). The load is now 8.2 um of nfet gate at
+   L 0.5 um.
+
+The drawn ladder's node capacitance
+   The first drawn ladder (units W 1.41 um L 0.51 um) carried 1 to 3 fF on every internal node,
+   mostly the contact heads and the metal2 tracks that the interleaving needs. With it extracted,
+   DNL on ``sweep`` was 1.22 LSB at tt and 1.58 LSB at ff_hot, against 0.19 with the schematic,
+   while the DC resistance at every code was the same on both netlists. Charge stored on the
+   ladder's nodes as the stage falls is drawn from the stage and shortens the delay, and its code
+   dependence sets the steps. The schematic of the present ladder, given 1.5 fF on every internal
+   node and 3 fF on each tap and on ``src``, gave 1.07 LSB at tt and 0.57 LSB at ss_cold, so the
+   ladder is tuned on its extraction.
+
+The drawn stage node
+   The first drawn delay pair carried 6.5 fF of wiring on ``stage``, which raised the pair's full
+   scale on ``pair`` by 26% (362 ps at ss_cold, extracted). Compacting the cell and taking each
+   gate from one side cut it from 8.6 fF. The stage load is set on the extracted pair.
+
+Attempts at steps that rest on no balance
+   Three structures were tried on the schematic with 1.5 fF on every internal node and 3 fF on
+   each tap and on ``src``. First, the units split into nine pieces mirrored about the bit-0
+   unit (bit 3 in four pieces), each switch 8 um over the units it bypasses, and a complement
+   dummy nfet on ``src`` for each bit. Its resistance steps on ``ladder`` were linear at every
+   corner run (``r_dnl_lsb`` 0.04 to 0.10), but on ``sweep`` the delay was not monotonic (full
+   scale 15 to 61 ps, DNL 2.6 to 6.8 LSB), because the switch channels sit behind kilo-ohms of
+   ladder and do not follow ``src`` while the stage falls, while the dummies on ``src`` charge at
+   once. Second, the same with a first NMOS of W 6 um, no better. Third, the 8, 4, 2, 1 chain
+   without bridges, a 16 um bit-3 switch and a 16 um complement dummy on ``src``: the DC 7 to 8
+   step flipped from -0.49 to +0.38 LSB, and on ``sweep`` DNL was 4.2 LSB at tt, from the charge
+   of bypassed group-8 poly. None was adopted, and the steps of the adopted ladder still rest on a
+   balance between charges, now between capacitors that move together with the capacitor corner.
+
 Pulse generator
 ---------------
 
