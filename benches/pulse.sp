@@ -19,17 +19,17 @@ Rarm arm_src arm 50
 Vsup vddv 0 {vdd}
 Xoneshot delayed arm pulse vddv 0 oneshot
 Xtaps pulse tap_a tap_b tap_c tap_d tap_e vddv 0 taps
-Xshaper tap_a tap_b tap_c tap_d tap_e out vddv 0 shaper
+Xshaper tap_a tap_b tap_c tap_d tap_e arm out vddv vref 0 shaper
 
 * wire loads as in the channel
 Cwire_delayed delayed 0 1f
 Cwire_pulse pulse 0 1f
+Cwire_arm arm 0 2f
 Cwire_tap_a tap_a 0 2f
 Cwire_tap_b tap_b 0 2f
 Cwire_tap_c tap_c 0 2f
 Cwire_tap_d tap_d 0 2f
 Cwire_tap_e tap_e 0 2f
-Cwire_out out 0 5f
 Cwire_vddv vddv 0 20f
 
 * loaded port

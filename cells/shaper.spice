@@ -1,4 +1,4 @@
-.subckt shaper a b c d e out vdd vss
+.subckt shaper a b c d e arm out vdd vdd_ungated vss
 
 * Each lobe is the charge of its unit capacitors, passed to the port on one tap edge
 * and taken back on the next, so the pulse carries no net area whatever the p/n ratio.
@@ -48,10 +48,22 @@ XCD3 lobe_d out sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit capacitor
 XCD4 lobe_d out sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit capacitor
 XCE1 lobe_e out sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit capacitor
 
+* drive holds
+* While arm is low every drive node is held at its idle level, so that no lobe driver
+* fights its keeper at any rail voltage and the tap chain resolving near 1.1 V moves no lobe.
+* arm_n comes from the ungated supply because an inverter on the gated rail lags it by
+* about 0.5 V below the pfet threshold, which let the drivers pull lobes a, c and e low.
+XMIP arm_n arm vdd_ungated vdd_ungated sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum, static
+XMIN arm_n arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, arm rises 5 ns before a trigger
+XMHA drive_a arm_n vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one unit, beats the a pre-driver pfet with its tap at ground at every corner
+XMHB drive_b arm vdd vdd sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=2 as=2.436 ad=1.218 ps=17.96 pd=8.98 $ four units of 2.1, beats the b pre-driver nfet with its tap at 0.7 of the rail, drain per unit as the nfet holds
+XMHC drive_c arm_n vss vss sky130_fd_pr__nfet_01v8 W=5.04 L=0.15 nf=1 as=1.4616 ad=1.4616 ps=10.66 pd=10.66 $ six units, one finger keeps the drain per unit of a
+XMHD drive_d arm vdd vdd sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=2 as=2.436 ad=1.218 ps=17.96 pd=8.98 $ four units, as b
+XMHE drive_e arm_n vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one unit, as a
+
 * power-up keepers
-* While the rail ramps the tap chain sits near mid-rail and resolves only above about 1.1 V.
-* The keepers hold every lobe node at its idle level meanwhile, so that the idle-high lobes
-* do not step 1.1 V into the port when the chain resolves.
+* Below the pfet threshold no lobe driver can follow the rail, so the keepers carry the
+* idle-high lobes up with it. Without them the lobes lag and catch up in one step of up to 13 mV.
 XKA lobe_a vdd vss sky130_fd_pr__res_high_po W=0.35 L=42.6 $ about 40 kohm, a keeper time constant near 0.4 ns per unit capacitor
 XKB lobe_b vss vss sky130_fd_pr__res_high_po W=0.35 L=9.5 $ about 10 kohm, four units, so every lobe loses the same few percent of swing
 XKC lobe_c vdd vss sky130_fd_pr__res_high_po W=0.35 L=5.8 $ about 6.7 kohm, six units
@@ -69,4 +81,6 @@ Cwire_drive_d drive_d vss 0.3f
 Cwire_lobe_d lobe_d vss 1.1f
 Cwire_drive_e drive_e vss 0.3f
 Cwire_lobe_e lobe_e vss 0.5f
+Cwire_arm_n arm_n vss 0.5f
+Cwire_out out vss 5f
 .ends

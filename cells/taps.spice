@@ -2,9 +2,11 @@
 
 * tap a
 * pmos are 3.5 times the nmos, because a narrower ratio shrinks the pulse in every cell
-* and loses the last tap at the fast corners
-XMPA a pulse vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sized for the first cell and the smallest pre-driver
-XMNA a pulse vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same ratio as the cells
+* and loses the last tap at the fast corners. Tap a alone is 2 to 1 on purpose. Its slow
+* rise stretches the pulse at a by about 13 ps, which the three cells then take back.
+* At 3.5 to 1 the pulse reaches tap e 40 ps narrower and the port loses a quarter of its swing.
+XMPA a pulse vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ slow rise on purpose, sized for the first cell and the smallest pre-driver
+XMNA a pulse vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the pmos, the falling edge leads the pulse
 
 * cell b
 XMPB1 b1 a vdd vdd sky130_fd_pr__pfet_01v8 W=3.7 L=0.15 nf=1 as=1.073 ad=1.073 ps=7.98 pd=7.98 $ strong input stage keeps the pulse edges fast
@@ -35,8 +37,14 @@ XMPE1 e1 d vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=2 as=1.624 ad=0.812 p
 XMNE1 e1 d vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 1/3.5 of the pmos
 XMPE2 e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 W=6.1 L=0.15 nf=2 as=1.769 ad=0.884 ps=13.36 pd=6.68 $ scaled between the input and final stages
 XMNE2 e2 e1 vss vss sky130_fd_pr__nfet_01v8 W=1.75 L=0.15 nf=1 as=0.507 ad=0.507 ps=4.08 pd=4.08 $ 1/3.5 of the pmos
-XMPE3 e e2 vdd vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.15 nf=2 as=2.131 ad=1.066 ps=15.86 pd=7.93 $ drives the e pre-driver, kept as strong as the other cells for equal spacing
+XMPE3 e e2 vdd vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.15 nf=2 as=2.131 ad=1.066 ps=15.86 pd=7.93 $ drives the e pre-driver and the load copy, as strong as the other cells for equal spacing
 XMNE3 e e2 vss vss sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 nf=1 as=0.609 ad=0.609 ps=4.78 pd=4.78 $ 1/3.5 of the pmos
+
+* load of tap e
+* Tap e drives only its small pre-driver, so a copy of the cell c input stage loads it to the
+* fanout of taps c and d (about 1.3). Without it the last spacing is 10 to 15 ps short.
+XMPX e_load e vdd vdd sky130_fd_pr__pfet_01v8 W=8.05 L=0.15 nf=3 as=1.556 ad=1.556 ps=11.893 pd=11.893 $ as XMPC1
+XMNX e_load e vss vss sky130_fd_pr__nfet_01v8 W=2.3 L=0.15 nf=1 as=0.667 ad=0.667 ps=5.18 pd=5.18 $ as XMNC1
 
 * wire loads
 Cwire_b1 b1 vss 0.3f
@@ -47,4 +55,5 @@ Cwire_d1 d1 vss 0.3f
 Cwire_d2 d2 vss 0.5f
 Cwire_e1 e1 vss 0.3f
 Cwire_e2 e2 vss 0.5f
+Cwire_e_load e_load vss 0.3f
 .ends
