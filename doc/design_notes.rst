@@ -173,6 +173,21 @@ Step at the port when the rail came up
    150 ps. A res_high_po keeper on each lobe node holds it at its idle level during the ramp,
    which brings the worst window to 13.7 mV at tt and 15.6 mV at ff_cold.
 
+Holds on the gated rail that lagged it
+   The drive nodes are held at their idle levels while ``arm`` is low. With the inverse of
+   ``arm`` made on the gated rail, it lagged the rail by about 0.5 V below the pfet threshold, so
+   the mid-rail pre-drivers pulled lobes a, c and e low until about 1.1 V, and they then stepped
+   about 1 V. On ``channel`` (schematic) the worst window rose to 26.5 mV at tt and to 30.2 and
+   30.6 mV at ff_cold and ss_high_cold_slow_passives, a pulse error at both. The inverse is now
+   made by a minimum inverter on the ungated supply, which holds from the start of the ramp. The
+   keepers stay, because without them the lobes still lagged below the pfet threshold and caught
+   up in one step of up to 13.1 mV. With both, the worst window is 2.2 to 6.3 mV over the five
+   runs made (tt, ff_cold, two slow-passive crossings, and ff 1.98 V 0 C with slow passives).
+
+Tap a at the cells' ratio
+   At 3.5 to 1 the pulse left tap a 13 ps narrower and reached tap e 42 ps narrower, and on
+   ``pulse`` at tt (schematic) the amplitude fell from 240 to 179 mVpp. Tap a stays at 2 to 1.
+
 Sequencer and gated rail
 ------------------------
 

@@ -186,8 +186,13 @@ cases below are the reviewer's; the last column says what simulation then showed
        83 fF) at the wrong level, and the keepers, built to lose to the drivers, cannot hold it.
        When the chain resolves, that group swings about 1.1 V in one edge, estimated at 34 to
        71 mV in a 1 ns window at the port at ff 1.98 V with high passives, against 30 mV.
-     - S1_FIX
-     - S1_COVER
+     - Each drive node is held at its idle level while ``arm`` is low, by an nfet to vss on
+       drive a, c and e and a pfet to the gated rail on drive b and d, gated from a minimum
+       inverter of ``arm`` on the ungated supply, so the holds act from the start of the ramp.
+       The keepers stay, because no lobe driver can follow the rail below the pfet threshold.
+     - ``function`` on ``channel`` at every corner and crossing. The worst 1 ns window before
+       the first armed pulse fell from 13.7 to 2.2 mV at tt and from 24.3 to 6.3 mV at ff
+       1.98 V 0 C with slow passives (schematic, ``signoff sim`` on ``channel``).
    * - S2
      - minor
      - The idle-high lobes tie the port to the rail through about 83 fF, so a fast rail ramp
@@ -212,12 +217,15 @@ cases below are the reviewer's; the last column says what simulation then showed
      - minor
      - Tap e drives only its pre-driver, so the d to e spacing is 10 to 15 ps short of the
        others.
-     - S5_FIX
+     - Tap e drives a copy of cell c's input stage as a dummy load. The d to e spacing at tt
+       went from 78.3 to 89.9 ps, against 94.7 ps from c to d (schematic, ``pulse``).
      - ``pulse`` at every corner and crossing.
    * - S6
      - minor
      - Tap a is 2 to 1 while its comment says it has the cells' ratio.
-     - S6_FIX
+     - The comment was wrong, not the ratio. At 3.5 to 1 the pulse left tap a 13 ps narrower
+       and the amplitude at tt fell from 240 to 179 mVpp on ``pulse`` (schematic), so tap a
+       stays 2 to 1 and its comment gives that reason.
      - Reading.
    * - S7
      - minor
@@ -229,5 +237,5 @@ cases below are the reviewer's; the last column says what simulation then showed
    * - S8
      - minor
      - ``out`` carries no estimated wire load inside the shaper, where 16 capacitor plates meet.
-     - S8_FIX
+     - ``Cwire_out`` (5 fF) is kept in the shaper alone.
      - Reading.
