@@ -53,22 +53,4 @@ XMN2 bypass2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XMP3 bypass3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gate at vdd against its channel kick
 XMN3 bypass3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
 
-Cwire_tap3 tap3 vss 0.3f
-Cwire_tap2 tap2 vss 0.3f
-Cwire_tap1 tap1 vss 0.3f
-Cwire_bypass0 bypass0 vss 0.2f
-Cwire_bypass1 bypass1 vss 0.2f
-Cwire_bypass2 bypass2 vss 0.2f
-Cwire_bypass3 bypass3 vss 0.2f
-Cwire_unit3_1 unit3_1 vss 0.1f
-Cwire_unit3_2 unit3_2 vss 0.1f
-Cwire_unit3_3 unit3_3 vss 0.1f
-Cwire_unit3_4 unit3_4 vss 0.1f
-Cwire_unit3_5 unit3_5 vss 0.1f
-Cwire_unit3_6 unit3_6 vss 0.1f
-Cwire_unit3_7 unit3_7 vss 0.1f
-Cwire_unit2_1 unit2_1 vss 0.1f
-Cwire_unit2_2 unit2_2 vss 0.1f
-Cwire_unit2_3 unit2_3 vss 0.1f
-Cwire_unit1_1 unit1_1 vss 0.1f
 .ends ladder

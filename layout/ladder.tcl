@@ -5,19 +5,23 @@ set out_dir build/layout
 set device_dir $out_dir/devices
 
 # sizes in um, totals over fingers as in the schematic
-set unit_w 1.41
-set unit_l 0.51
+set unit_w 2.85
+set unit_l 1.0
 set length 0.15
-set switch_w(3) 1.5
+set switch_w(3) 4.0
 set switch_nf(3) 2
-set switch_w(2) 2.4
-set switch_nf(2) 2
-set switch_w(1) 5.0
-set switch_nf(1) 2
-set switch_w(0) 10.0
-set switch_nf(0) 4
+set switch_w(2) 8.0
+set switch_nf(2) 4
+set switch_w(1) 16.0
+set switch_nf(1) 8
+set switch_w(0) 32.0
+set switch_nf(0) 16
 set inverter_n_w 0.42
-set inverter_p_w 0.42
+set inverter_p_w 1.0
+set bridge_side(3) 3.45
+set bridge_side(2) 3.3
+set bridge_side(1) 2.1
+set bridge_side(0) 1.5
 
 # slot ends from left to right; dummies at both ends, group 8 on the odd slots from src,
 # group 4 on slots 14 10 6 2, group 2 on 4 and 12, group 1 on 8
@@ -37,6 +41,16 @@ set switch_middle(1) tap2
 set switch_outer(1) tap1
 set switch_middle(0) tap1
 set switch_outer(0) vss
+
+# each group bridge by bit: the nets on its top plate and on its bottom plate
+set bridge_top(3) src
+set bridge_bottom(3) tap3
+set bridge_top(2) tap3
+set bridge_bottom(2) tap2
+set bridge_top(1) tap2
+set bridge_bottom(1) tap1
+set bridge_top(0) tap1
+set bridge_bottom(0) vss
 
 set track_pitch 0.8
 set track_w 0.3
@@ -63,6 +77,7 @@ proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x 
 
 proc via1 {x y} { pad m1 $x $y 0.5 0.5; pad via1 $x $y 0.26 0.26; pad m2 $x $y 0.5 0.5 }
 proc via2 {x y} { pad m2 $x $y 0.5 0.5; pad via2 $x $y 0.28 0.28; pad m3 $x $y 0.5 0.5 }
+proc via3 {x y} { pad m3 $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32; pad m4 $x $y 0.5 0.5 }
 proc stack {x y} { via1 $x $y; via2 $x $y }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -128,7 +143,7 @@ proc device {name generator x y align args} {
         set dy [expr {$dy + $my}]
     }
     set result [dict create]
-    foreach layer {viali polycont} {
+    foreach layer {viali polycont metal3 via3 mimcapcontact} {
         set list {}
         if {[dict exists $shapes $layer]} {
             foreach r [dict get $shapes $layer] {
@@ -348,8 +363,100 @@ foreach {net point} $rising {
     via2 $x $bus_y
     dict lappend spans $net $x
 }
+# group bridges over the row, left to right from src; each plate comes down on metal4 to
+# its bus, and src is met on the metal1 of its own unit
+proc extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# nearest column to x, inside lo..hi, that keeps clear of other nets' metal3 columns
+proc free_x {net x lo hi} {
+    global columns
+    for {set step 0} {$step < 200} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.05}] [expr {$x - $step * 0.05}]] {
+            if {$candidate < $lo || $candidate > $hi} { continue }
+            set clear 1
+            foreach {other ox} $columns {
+                if {$other ne $net && abs($candidate - $ox) < 0.85} { set clear 0 }
+            }
+            if {$clear} { return [expr {round($candidate * 200.0) / 200.0}] }
+        }
+    }
+    error "no free column for $net near $x"
+}
+
+proc drop {net x from_y jog lo hi} {
+    global columns spans top_net
+    set column [free_x $net $x $lo $hi]
+    if {$net eq "vss"} {
+        set y [top_y vss]
+    } else {
+        set y [bottom_y $net]
+    }
+    if {$column != $x} {
+        vwire m4 $x $jog $from_y 0.5
+        hwire m4 $jog $x $column 0.5
+        set from_y $jog
+    }
+    vwire m4 $column $y $from_y 0.5
+    via3 $column $y
+    via2 $column $y
+    lappend columns $net $column
+    if {$net ne "vss"} { dict lappend spans $net $column }
+}
+
+set columns {}
+foreach {net point} $rising { lappend columns $net [lindex $point 0] }
+lassign [lindex $bottom_pads 1] px1 py1 px2 py2
+set src_y [expr {($py1 + $py2) / 2.0}]
+set bridge_x [expr {$src_x + 1.5}]
+set bridge_y [expr {$ry1 + 0.45}]
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set side $bridge_side($bit)
+    set c [device bridge$bit sky130_fd_pr__cap_mim_m3_1 $bridge_x $bridge_y "" w $side l $side wmin 1.0 lmin 1.0]
+    lassign [extent [dict get $c metal3]] bx1 by1 bx2 by2
+    lassign [extent [dict get $c mimcapcontact]] tx1 ty1 tx2 ty2
+    lassign [extent [dict get $c via3]] vx1 vy1 vx2 vy2
+    set strip_x [expr {($vx1 + $vx2) / 2.0}]
+
+    # top plate
+    set net $bridge_top($bit)
+    if {$net eq "src"} {
+        hwire m4 $src_y $src_x [expr {$tx1 + 0.3}] 0.5
+        via3 $src_x $src_y
+        via2 $src_x $src_y
+        via1 $src_x $src_y
+    } else {
+        set x [expr {$tx1 + 0.4}]
+        drop $net $x [expr {$ty1 + 0.3}] [expr {$by1 - 0.4}] [expr {$x - 1.5}] [expr {$x + 1.5}]
+    }
+
+    # bottom plate, through the strip of contacts on its right
+    set net $bridge_bottom($bit)
+    if {$net eq "vss"} {
+        vwire m4 $strip_x [expr {$vy1 + 0.1}] [top_y vss] 0.5
+        via3 $strip_x [top_y vss]
+        via2 $strip_x [top_y vss]
+    } else {
+        drop $net $strip_x [expr {$vy1 + 0.1}] [expr {$by1 - 1.2}] [expr {$strip_x - 1.0}] [expr {$strip_x + 1.0}]
+    }
+    set bridge_x [expr {$bx2 + 1.2}]
+}
+
+# buses; pads closer than a pad apart are joined so that no metal2 notch is left between them
 dict for {net xs} $spans {
-    hwire m2 [bottom_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_w
+    set y [bottom_y $net]
+    set xs [lsort -real $xs]
+    hwire m2 $y [lindex $xs 0] [lindex $xs end] $track_w
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.9} { hwire m2 $y $a $b 0.5 }
+    }
 }
 
 # src from its unit to the bit 3 switch and out to the left edge
