@@ -8,10 +8,12 @@ XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=8.2 L=0.5 nf=4 ad=1.189 as=1.784 pd=9.36 ps=14.04 $ about 34 ff of gate, sets the 13 ps step against the 254 ohm unit
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94 $ about 20 ff of gate, centres the full scale between ss_cold and ff_hot
 
 * output stage
-XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low switching point, so stage is read in its resistive decay
-XMP2 out stage vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a strong rise keeps the oneshot load out of the step
+* Both devices are wide because a slow out edge at the long codes meets the oneshot's threshold
+* late, which widened the full-scale spread on the extraction from 1.9 to 2.1.
+XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ low switching point, and wide so that out switches sharply at every code
+XMP2 out stage vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a sharp rise keeps the oneshot threshold out of the step
 
 .ends delay_pair

@@ -2,27 +2,27 @@
 .subckt ladder src d0 d1 d2 d3 vdd vss
 
 * group 8
-XR3_0 src unit3_1 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_1 unit3_1 unit3_2 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_2 unit3_2 unit3_3 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_3 unit3_3 unit3_4 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_4 unit3_4 unit3_5 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_5 unit3_5 unit3_6 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_6 unit3_6 unit3_7 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR3_7 unit3_7 tap3 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
+XR3_0 src unit3_1 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_1 unit3_1 unit3_2 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_2 unit3_2 unit3_3 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_3 unit3_3 unit3_4 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_4 unit3_4 unit3_5 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_5 unit3_5 unit3_6 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_6 unit3_6 unit3_7 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR3_7 unit3_7 tap3 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
 
 * group 4
-XR2_0 tap3 unit2_1 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR2_1 unit2_1 unit2_2 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR2_2 unit2_2 unit2_3 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR2_3 unit2_3 tap2 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
+XR2_0 tap3 unit2_1 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR2_1 unit2_1 unit2_2 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR2_2 unit2_2 unit2_3 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR2_3 unit2_3 tap2 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
 
 * group 2
-XR1_0 tap2 unit1_1 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
-XR1_1 unit1_1 tap1 vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
+XR1_0 tap2 unit1_1 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
+XR1_1 unit1_1 tap1 vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
 
 * group 1
-XR0_0 tap1 vss vss sky130_fd_pr__res_high_po W=2.85 L=1 $ drawn width, long enough that the body is 55% of the unit
+XR0_0 tap1 vss vss sky130_fd_pr__res_high_po W=2.85 L=0.51 $ shortest drawable length, so the stage load stays large against the drawn heads
 
 * bypass switches
 * Widths double toward vss, so each switch adds the same fraction of its own group and the
@@ -36,9 +36,9 @@ XMS0 tap1 bypass0 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5
 * The poly of a bypassed group sits at src and takes charge from stage on every edge at the
 * codes below it, which lengthens the step that inserts the group. A bridge across each group
 * takes a like charge while the group is inserted and none while it is shorted. The areas were
-* set at tt against the unit poly and switch channels, and being capacitors they follow the
-* capacitor corner together with the poly.
-XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=3.45 L=3.45 $ about 24 ff, group 8
+* set on the extracted ladder, where the drawn contact heads and tracks add to the poly, and
+* being capacitors they follow the capacitor corner together with the poly.
+XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25 $ about 39 ff, group 8
 XCB2 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 $ about 22 ff
 XCB1 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 $ about 9 ff
 XCB0 tap1 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ about 4 ff

@@ -6,7 +6,7 @@ set device_dir $out_dir/devices
 
 # sizes in um, totals over fingers as in the schematic
 set unit_w 2.85
-set unit_l 1.0
+set unit_l 0.51
 set length 0.15
 set switch_w(3) 4.0
 set switch_nf(3) 2
@@ -18,7 +18,7 @@ set switch_w(0) 32.0
 set switch_nf(0) 16
 set inverter_n_w 0.42
 set inverter_p_w 1.0
-set bridge_side(3) 3.45
+set bridge_side(3) 4.25
 set bridge_side(2) 3.3
 set bridge_side(1) 2.1
 set bridge_side(0) 1.5
@@ -383,7 +383,7 @@ proc free_x {net x lo hi} {
             if {$candidate < $lo || $candidate > $hi} { continue }
             set clear 1
             foreach {other ox} $columns {
-                if {$other ne $net && abs($candidate - $ox) < 0.85} { set clear 0 }
+                if {abs($candidate - $ox) < 0.85} { set clear 0 }
             }
             if {$clear} { return [expr {round($candidate * 200.0) / 200.0}] }
         }
@@ -401,7 +401,7 @@ proc drop {net x from_y jog lo hi} {
     }
     if {$column != $x} {
         vwire m4 $x $jog $from_y 0.5
-        hwire m4 $jog $x $column 0.5
+        hwire m4 $jog [expr {min($x, $column) - 0.25}] [expr {max($x, $column) + 0.25}] 0.5
         set from_y $jog
     }
     vwire m4 $column $y $from_y 0.5
