@@ -21,9 +21,9 @@ XMP vdd in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMN vss in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends oneshot_input
 
-* the ladder at code 0 (1344 ohm) and at code 15 (5930 ohm), typical corner
-XRshort src_short 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.63
-XRlong src_long 0 0 sky130_fd_pr__res_high_po W=1.41 L=24.52
+* the ladder at code 0 (440 ohm) and at code 15 (3020 ohm), typical corner
+XRshort src_short 0 0 sky130_fd_pr__res_high_po W=1.41 L=0.73
+XRlong src_long 0 0 sky130_fd_pr__res_high_po W=1.41 L=12.2
 
 Xsquare_short trig_short squared_short vdd 0 standin
 Xsquare_long trig_long squared_long vdd 0 standin
