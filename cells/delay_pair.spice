@@ -8,12 +8,12 @@ XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94 $ about 20 ff of gate, centres the full scale between ss_cold and ff_hot
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=4.3 L=0.5 nf=4 ad=0.6235 as=0.9352 pd=5.46 ps=8.19 $ about 18 ff of gate, centres the full scale between ss_cold and ff_hot
 
 * output stage
 * Both devices are wide because a slow out edge at the long codes meets the oneshot's threshold
 * late, which widened the full-scale spread on the extraction from 1.9 to 2.1.
-XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ low switching point, and wide so that out switches sharply at every code
-XMP2 out stage vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a sharp rise keeps the oneshot threshold out of the step
+XMN2 out stage vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low switching point, and wide so that out switches sharply at every code
+XMP2 out stage vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a sharp rise keeps the oneshot threshold out of the step
 
 .ends delay_pair
