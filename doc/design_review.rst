@@ -125,23 +125,41 @@ channel did its job at all eight, with no pulse error and a wake-up of 35.2 to 3
        b, d and f from NMOS, so a P/N skew scaled one polarity against the other, and node x,
        driven by currents, gave no high-pass to remove the net area. Trimmed widths hid the skew
        at the five corners.
-     - SHAPER_FIX
-     - SHAPER_COVER
+     - The shaper was rebuilt so that each lobe is the charge of unit MIM capacitors driven rail
+       to rail into ``out`` from its tap, with weights 1, 4, 6, 4 and 1 on five taps of
+       alternating polarity. A capacitor returns on the second edge the charge that it passed on
+       the first, so the net area is zero at any P/N ratio, and the bias divider and node x are
+       gone. The changed block had its own review (S1 to S8 below).
+     - ``lowband`` on ``sweep`` at every corner and at the eight crossings of
+       ``signoff/crossings.toml``, and ``pulse`` at all of them through ``make crossings``.
    * - R11
      - serious
      - DNL reaches 0.47 LSB at ff 1.98 V 70 C with high passives and 0.41 LSB at ss 1.62 V 0 C
        with low passives. The 7 to 8 step rested on a cancellation between bypass-switch channel
        charge on ``src`` and lifted switch on-resistance, and ``src`` carried 19 to 36% of the
        stage load against 10%.
-     - LADDER_FIX
-     - LADDER_COVER
+     - Not closed at the cause. Both ratios cannot be small together for an nfet switch at a
+       lifted source, because its own time constant of 3 to 5 ps is a quarter or more of the
+       unit times the stage load, and every drawable unit puts 30% or more of the stage load on
+       ``src`` when bypassed. Three structural attempts failed (design notes). The adopted ladder
+       has binary-weighted switches (4 to 32 um) and a MIM bridge across each group, which draws
+       while its group is inserted a charge like the one the group's bypassed poly and wiring
+       draw below it. Its resistance steps at DC still rest on that balance.
+     - ``dnl`` and ``inl`` on ``sweep`` at every corner, crossing and in mismatch, on the
+       extracted core; ``r_dnl`` on the ``ladder`` testbench in ``signoff/ladder.toml``, which is
+       unmet and pending.
    * - R12
      - serious
      - Ladder units at L 0.4 um lie under the 0.5 um that the kit's generator draws, and about
        60% of such a unit is contact head, whose mismatch exceeds the body's. At 0.5 um the full
        scale at ss_cold goes over 300 ps.
-     - UNIT_FIX
-     - UNIT_COVER
+     - Units at W 2.85 um and L 0.51 um, the shortest that the generator draws clean (its unit
+       at L 0.5 um fails poly.1a). The body is 42% of such a unit, not most of it, because at
+       L 1.0 um the extracted node capacitance moved DNL to 0.99 LSB and INL to 1.44 LSB at
+       ff_hot. The full scale is centred between ss_cold and ff_hot on the extraction rather
+       than at 212 ps at tt, because the spread is not symmetric about tt.
+     - ``fullscale`` at every corner and crossing and ``dnl_mismatch`` on the extracted core;
+       LVS of the drawn ladder in ``signoff/ladder.toml``.
    * - R13
      - minor
      - The low-band figure took the largest FFT bin at or under 1 GHz. That bin lies at

@@ -5,62 +5,96 @@ wearable contactless respiration and heartbeat radar. A trigger is squared, dela
 code in near-equal steps and turned into one fifth-derivative Gaussian pulse at a 50 ohm antenna
 port behind a 0.3 pF pad. The delay is set by a switched res_high_po ladder in the source of the
 first pull-down of an inverter pair, so each code adds a resistor step rather than a switched
-capacitor. A SystemVerilog sequencer powers the channel up for a burst and down after it.
+capacitor. The pulse is summed at the port from unit MIM capacitors, each driven rail to rail from
+a tap of a delay chain, so every lobe returns the charge it passed and the pulse carries no net
+area at any P/N ratio. A SystemVerilog sequencer powers the channel up for a burst and down after
+it.
 
 ```
-                 +----------------------------- channel -------------------------------+
+                 +------------------------------ channel ------------------------------+
   en, clk,       |  header (vddv): one gated rail for every block below                 |
   rst_n          |                                                                     |
     |            |                                                                     |
  [sequencer]     |  trig -> squarer -> delay_pair -> oneshot -> taps -> shaper -> out --+--+-- 50 ohm
-    | sleep, arm |                        | src        ^ arm     a..f                  |  +-- 0.3 pF
+    | sleep, arm |                        | src        ^ arm     a..e     ^ arm        |  +-- 0.3 pF
     +--buffers-->|                     ladder <- d[3:0]                                |
                  +---------------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by
-`signoff run signoff/stillpulse.toml` (the `sweep`, `channel` and `standby` testbenches). Nothing
-is drawn yet, so no figure comes from an extracted layout, and none comes from the model.
+The ladder and the delay pair are drawn, and every figure below simulates them from their
+extracted layouts. The other blocks are still simulated from their schematics with estimated
+wire loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
+No figure comes from a model. The figures come from `signoff run signoff/stillpulse.toml`
+(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on RESULTS_COMMIT.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| pulse errors in a burst (pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
-| enable to first in-spec pulse (ns) | at most 50 | 35.3 | 35.6 | 35.6 | 35.1 | 35.1 |
-| average power, code 8 (mW) | at most 1.2 | 0.373 | | | | |
-| standby current (nA) | at most 200 | | | | | 0.058 |
-| full scale (ps) | 150 to 300 | 207.7 | 291.1 | 249.5 | 168.5 | 158.1 |
-| DNL (LSB) | at most 0.5 | 0.18 | 0.27 | 0.22 | 0.23 | 0.27 |
-| INL (LSB) | at most 1 | 0.55 | 0.69 | 0.61 | 0.48 | 0.41 |
-| amplitude, worst code (mVpp) | at least 60 | 102.0 | 74.4 | 73.3 | 130.6 | 122.3 |
-| -10 dB bandwidth (GHz) | at least 1.5 | 4.65 | 3.36 | 3.38 | 5.95 | 5.73 |
-| content below 1 GHz under peak (dB) | at least 20 | 28.7 | 22.4 | 23.5 | 36.2 | 22.6 |
+RESULTS_TABLE
 
-In the mismatch run (30 fixed seeds at tt) the worst DNL is 0.44 LSB and the worst INL 0.70 LSB.
-The stretch rows give 102.0 mVpp at tt (met) and a DNL of 0.27 LSB at ff_hot against 0.25
-(missed).
+In the mismatch run (30 fixed seeds at tt) the worst DNL is MISMATCH_DNL LSB and the worst INL
+MISMATCH_INL LSB. STRETCH_SENTENCE
 
-The rows that rest on parts not built yet (the model's agreement, the sequencer's testbench and
-its OpenROAD flow) are open, and `signoff/pending` lists them with every other part still to come,
-among them the layout.
+## Crossings
+
+Beyond the five corners, `signoff/crossings.toml` runs `sweep` and `channel` at eight crossings:
+both process skews at 1.8 V and 27 C, each skew with the supply and temperature that hurt it, and
+the slow and fast transistor corners with passives moved the other way, at both supply ends. Its
+rows hold the specification's limits. The figures come from `signoff run signoff/crossings.toml`
+in the same CI run, with the core extracted.
+
+CROSSINGS_TABLE
+
+CROSSINGS_MISS
+
+`make crossings` runs each block's shortest testbench (`delay`, `ladder`, `pulse` and
+`standby`) once at every crossing. Its last results are in the design notes.
+
+## The drawn core
+
+![The drawn delay pair (left) and ladder (right)](doc/core.png)
+
+The ladder is one common-centroid row of 15 unit slots with a dummy unit at each end: group 1 in
+slot 8, group 2 in slots 4 and 12, group 4 in slots 2, 6, 10 and 14, and group 8 in the odd
+slots, so every group's centroid is the row's centre. Group 8's chain starts at slot 1, beside the
+delay pair's first NMOS and the bit-3 switch, so `src` has the shortest wire. The four group
+bridges (cap_mim_m3_1) lie over the row. `layout/ladder.tcl` and `layout/delay_pair.tcl` place the
+kit's device generators in Magic and wire them, and `make layout` writes `build/layout/`.
+
+Each drawn cell has its own configuration of kind analog, with DRC in Magic and KLayout, LVS in
+netgen, extraction and one row on that block alone.
+
+CORE_TABLE
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the sky130A PDK
-under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose
-last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy and
+pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
+sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make all       # builds the sequencer for ngspice's d_cosim
-make typical   # runs the whole channel at the typical corner and prints its figures
-make test      # tests the measurement code
-make signoff   # every row at every corner, the mismatch run and the planted faults
+make all        # builds the sequencer for ngspice's d_cosim and the drawn core
+make layout     # the drawn core alone, into build/layout/
+make picture    # renders doc/core.png from the drawn core
+make typical    # runs the whole channel at the typical corner and prints its figures
+make test       # tests the measurement code
+make crossings  # each block's shortest testbench once at every crossing
+make signoff    # every row at every corner, the mismatch run and the planted faults
 ```
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
-configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone took
-2 minutes 35 seconds on 8 cores, of which `signoff run` took 2 minutes 20 seconds.
+configuration in `signoff/`, then prints `signoff/pending`. CI_TIME_SENTENCE
+
+## Blocks
+
+| block | design |
+|---|---|
+| `squarer` | two static inverters, 1 and 2 um |
+| `delay_pair` | two inverters; the first NMOS's source is `src`, its output `stage` carries an nfet gate load and is read by a wide output inverter with a low switching point |
+| `ladder` | 15 res_high_po units (W 2.85 um, L 0.51 um) in series groups of 8, 4, 2 and 1 from `src`, each bypassed by an nfet (4, 8, 16 and 32 um for bits 3 to 0) and bridged by a cap_mim_m3_1 |
+| `oneshot` | precharged node with a MIM, a pseudo-NMOS NAND of trigger, node and `arm`, and an inverter, held off while `arm` is low |
+| `taps` | one inverter for tap a, then four three-inverter cells for taps b to e, alternating in polarity |
+| `shaper` | for each tap a pre-driver and a lobe driver at one fanout, into 1, 4, 6, 4 and 1 unit MIM capacitors (2 um by 2 um) on `out`; drive nodes held at their idle level while `arm` is low, and res_high_po keepers on the lobe nodes for the rail's ramp |
+| `header` | pfet power switch with MOS decoupling on `vddv` and a gate driver that ramps the rail in 2 ns or more |
 
 ## Signals
 
@@ -90,12 +124,13 @@ the second clock edge after `en` rises, arms it one clock later, and disarms and
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
+| `layout/` | the Magic Tcl scripts of the drawn cells, and the script that renders the picture |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `delay`, `ladder` and `pulse` for the blocks |
-| `stillpulse/` | the measurements that the `sweep` and `channel` testbenches run on their records |
+| `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `ladder` and `pair` for the drawn cells' own rows, `delay` and `pulse` for the blocks |
+| `stillpulse/` | the measurements that the `sweep`, `channel` and `pulse` testbenches run on their records |
 | `tests/` | tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the design notes and the picture of the core |
 
 ## Measurements
 
@@ -106,7 +141,8 @@ with the code-0 pulse, refined by a parabola. The full scale is the code-15 dela
 delay and the LSB a fifteenth of it, so DNL and INL are endpoint-fit. The spectrum is the FFT of
 the record zero-padded to 65536 points. The -10 dB bandwidth is the width of the contiguous band
 around the peak within 10 dB of it, and the low-band figure is the peak less the highest level
-from 0 to 1 GHz. Each row takes the worst code.
+from 0 to 1 GHz, where the band closes at exactly 1 GHz by interpolation between the bins around
+it. Each row takes the worst code. The `pulse` testbench measures its third pulse the same way.
 
 The `channel` testbench runs the sequencer in d_cosim through a whole burst. A trigger counts as
 armed when `arm` is high at its rising edge. An armed pulse is in spec when it has at least
