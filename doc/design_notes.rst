@@ -95,6 +95,36 @@ The drawn stage node
    scale on ``pair`` by 26% (362 ps at ss_cold, extracted). Compacting the cell and taking each
    gate from one side cut it from 8.6 fF. The stage load is set on the extracted pair.
 
+Full scale spread widened by a slow output edge
+   On the first extraction of the resized core, the ``sweep`` full scale spread 2.13 to 1 between
+   ss_cold and ff_hot, more than the 150 to 300 ps window allows. At the long codes the slow edge
+   of the delay pair's output met the one-shot's threshold late. Widening the output inverter
+   from 3/2 um through 6/4, 9/6 and 12/8 to 15/10 um took the ratio from 2.10 to 1.98, 1.95, 1.92
+   and 1.88 (extracted), and the stage's nfet gate load fell to W 4.3 um to centre the full scale
+   between ss_cold and ff_hot. A single 15 um finger broke Magic's LU.2 rule, so both devices are
+   folded. A pfet gate added to the stage load widened the spread to 2.15 and was removed.
+
+Group 8's drawn capacitance on ``src``
+   With units at L 1.0 um the extracted core gave DNL 0.99 LSB and INL 1.44 LSB at ff_hot on
+   ``sweep``, and the first draw of the resized core gave 141 ps and DNL 1.78 LSB at ff_hot on
+   ``delay`` (extracted). Each internal ladder node carries 4 to 6 fF once drawn, about 1.0 fF of
+   it each contact head, and with group 8 bypassed its seven nodes sit on ``src`` at codes 0 to 7.
+   The units went to L 0.51 um, which leaves the body 42% of the unit, and the group-8 bridge to
+   4.25 um square (about 39 fF).
+
+INL at fast transistors with slow passives
+   INL on ``sweep`` at ff_high_hot_slow_passives stays over 1 LSB on the extracted core, with every
+   other corner and crossing met. Three attempts were recorded, all extracted. First, the resized
+   core tuned as above gave 1.21 LSB (1.19 in a later run of the same netlist). Second, group 8's
+   links on metal3 at 0.3 um gave 1.14 LSB, but moved DNL at ff_cold from 0.26 to 0.38 LSB and
+   added 1.2 fF to group 8's nodes through the landing stacks. Third, units of W 1.41 um and
+   L 0.85 um (about 468 ohm, 53% body) with the stage re-centred gave INL 1.7 to 3.5 LSB and DNL
+   up to 1.2 LSB. A netlist test that scaled the capacitance on group 8's internal nodes by 0.5
+   and 0 gave 1.23 and 1.27 LSB, so the drawn capacitance is not the main cause. At fast
+   transistors with slow passives the delay grows faster than the ladder resistance, and the
+   steps below code 8 average 11.0 ps against 15.0 ps above. The row stays pending with that
+   figure, and the next attempt has to address the curvature of the degenerated first stage.
+
 Attempts at steps that rest on no balance
    Three structures were tried on the schematic with 1.5 fF on every internal node and 3 fF on
    each tap and on ``src``. First, the units split into nine pieces mirrored about the bit-0
