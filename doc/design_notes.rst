@@ -136,8 +136,9 @@ Attempts at steps that rest on no balance
    once. Second, the same with a first NMOS of W 6 um, no better. Third, the 8, 4, 2, 1 chain
    without bridges, a 16 um bit-3 switch and a 16 um complement dummy on ``src``: the DC 7 to 8
    step flipped from -0.49 to +0.38 LSB, and on ``sweep`` DNL was 4.2 LSB at tt, from the charge
-   of bypassed group-8 poly. None was adopted, and the steps of the adopted ladder still rest on a
-   balance between charges, now between capacitors that move together with the capacitor corner.
+   of bypassed group-8 poly. None was adopted. The steps of the adopted ladder still rest on a balance: at DC the lifted
+   bit-3 switch shortens the 7 to 8 step (``r_dnl_lsb`` 0.59 LSB at tt and 0.90 LSB at ss_cold on
+   the extracted ladder), and the charge that the group bridges draw evens it in the transient.
 
 Pulse generator
 ---------------
@@ -252,13 +253,108 @@ Standby current of the wrong sign
    -0.033 nA on ``standby``. The deck sets ``chgtol=1e-18``, which gives +0.05 nA, close to the
    operating-point leakage.
 
+Crossings
+---------
+
+``make crossings`` ran each block's shortest testbench once at the eight crossings, with the
+ladder and the delay pair extracted and every other block from its schematic. The table gives
+the main figure of each: full scale and DNL on ``delay`` (squarer, delay pair and ladder into a
+one-shot stand-in, measured at the output's threshold crossing, so its figures differ from
+``sweep``'s cross-correlation), the resistance DNL at DC on ``ladder``, the pulse on ``pulse``, and
+the asleep supply current on ``standby``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - delay full scale (ps)
+     - delay DNL (LSB)
+     - ladder r_dnl (LSB)
+     - pulse (mVpp)
+     - pulse bandwidth (GHz)
+     - pulse low band (dB)
+     - standby (nA)
+   * - sf
+     - 182.3
+     - 0.26
+     - 0.52
+     - 226.6
+     - 4.38
+     - 46.2
+     - 0.039
+   * - fs
+     - 173.2
+     - 0.26
+     - 0.69
+     - 229.6
+     - 4.80
+     - 34.3
+     - 0.017
+   * - sf_low_cold
+     - 222.3
+     - 0.20
+     - 0.68
+     - 176.2
+     - 3.59
+     - 36.2
+     - 0.031
+   * - fs_high_hot
+     - 159.1
+     - 0.28
+     - 0.54
+     - 238.6
+     - 5.49
+     - 30.3
+     - 0.070
+   * - ff_high_hot_slow_passives
+     - 181.6
+     - 0.42
+     - 0.36
+     - 297.8
+     - 5.41
+     - 38.4
+     - 0.073
+   * - ss_low_cold_fast_passives
+     - 213.7
+     - 0.18
+     - 1.08
+     - 161.6
+     - 3.33
+     - 46.0
+     - 0.021
+   * - ff_low_hot_fast_passives
+     - 153.7
+     - 0.20
+     - 0.76
+     - 182.7
+     - 4.44
+     - 36.9
+     - 0.054
+   * - ss_high_cold_slow_passives
+     - 189.6
+     - 0.35
+     - 0.47
+     - 279.2
+     - 4.57
+     - 58.4
+     - 0.022
+
+Every figure meets its specification limit where one applies, except the ladder's resistance
+steps at DC, which miss 0.5 LSB at six crossings (up to 1.08 LSB at ss_low_cold_fast_passives),
+as they do at tt and ss_cold. That is the balance described under the programmable delay, not a
+miss of the delay itself. The whole channel at the crossings is judged by
+``signoff/crossings.toml`` in CI.
+
 Open points
 -----------
 
-An AC run at 1 GHz on the schematic at tt, outside the testbenches, puts 5.7 fF on ``src`` at
-codes 8 to 15 and 10.9 fF at codes 0 to 7. That is 19% and 36% of the 30.3 fF stage load,
-against a budget of 10%. Most of it is the poly capacitance of the bypassed
-units. The full scale still meets its rows at the fast corners, but the balance between switch
-charge and lifted on-resistance that sets the 7 to 8 step is sensitive (0.4 um on the bit-3
-switch moves that step by about 1 LSB at ss_cold), so it must be tuned again on the extracted
-ladder.
+On the extracted core the ladder's ``src`` port carries 5.78 fF (2.95 fF of it to tap3, the fringe
+of the group-8 bridge, and 1.83 fF to vss), the delay pair's own ``src`` wiring 0.73 fF and the
+bit-3 switch drain about 2 fF by estimate, about 9 fF in all. The stage load is about 58 fF,
+estimated from gate areas and the 10.35 fF of extracted stage wiring, not from a run at 1 GHz.
+``src`` thus carries about 15% of the stage load, or about 5% counting only its capacitance to
+ground, against the plan's 10%.
+
+At wake-up the header charges the 19 pF of rail decoupling with a peak of 17.5 mA from ``vdd`` at
+ff_cold. Four channels waking together would draw about 70 mA in 2 ns. No row of this channel
+is broken by it, and staggered headers are left to the four-channel work.
