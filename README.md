@@ -27,12 +27,27 @@ The ladder and the delay pair are drawn, and every figure below simulates them f
 extracted layouts. The other blocks are still simulated from their schematics with estimated
 wire loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
 No figure comes from a model. The figures come from `signoff run signoff/stillpulse.toml`
-(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on RESULTS_COMMIT.
+(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on commit 691dfac, on a clean clone with an empty HOME.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pulse errors in a burst (pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
+| enable to first in-spec pulse (ns) | at most 50 | 35.3 | 35.7 | 35.7 | 35.2 | 35.2 |
+| average power, code 8 (mW) | at most 1.2 | 0.247 |  |  |  |  |
+| standby current (nA) | at most 200 |  |  |  |  | 0.072 |
+| full scale (ps) | 150 to 300 | 188.9 | 291.5 | 240.7 | 162.1 | 154.9 |
+| DNL (LSB) | at most 0.5 | 0.23 | 0.23 | 0.23 | 0.26 | 0.25 |
+| INL (LSB) | at most 1 | 0.36 | 0.39 | 0.39 | 0.86 | 0.77 |
+| amplitude, worst code (mVpp) | at least 60 | 228.8 | 178.2 | 180.8 | 257.5 | 241.7 |
+| -10 dB bandwidth (GHz) | at least 1.5 | 4.47 | 3.13 | 3.27 | 5.65 | 5.62 |
+| content below 1 GHz under peak (dB) | at least 20 | 42.7 | 34.0 | 41.0 | 42.1 | 39.1 |
 
-In the mismatch run (30 fixed seeds at tt) the worst DNL is MISMATCH_DNL LSB and the worst INL
-MISMATCH_INL LSB. STRETCH_SENTENCE
+In the mismatch run (30 fixed seeds at tt) the worst DNL is 0.31 LSB and the worst INL
+0.45 LSB. The stretch rows give 228.8 mVpp at tt (met) and a DNL of 0.26 LSB at ff_cold against 0.25 (missed).
+
+`signoff` labels these rows "met on the schematic" because six leaves are still simulated from
+their SPICE, and its note names them. The ladder and delay pair netlists that the run simulated
+are the extracted ones (`build/signoff/stillpulse/netlists/ladder.spice` and `delay_pair.spice`).
 
 ## Crossings
 
@@ -42,9 +57,21 @@ the slow and fast transistor corners with passives moved the other way, at both 
 rows hold the specification's limits. The figures come from `signoff run signoff/crossings.toml`
 in the same CI run, with the core extracted.
 
-CROSSINGS_TABLE
+| crossing | full scale (ps) | DNL (LSB) | INL (LSB) | amplitude (mVpp) | bandwidth (GHz) | low band (dB) | pulse errors | wake (ns) |
+|---|---|---|---|---|---|---|---|---|
+| sf, 1.8 V, 27 C | 196.1 | 0.22 | 0.38 | 220.2 | 4.28 | 38.9 | 0 | 35.4 |
+| fs, 1.8 V, 27 C | 187.4 | 0.23 | 0.40 | 221.6 | 4.70 | 35.5 | 0 | 35.4 |
+| sf, 1.62 V, 0 C | 245.8 | 0.21 | 0.36 | 170.1 | 3.49 | 34.3 | 0 | 35.5 |
+| fs, 1.98 V, 70 C | 168.4 | 0.27 | 0.72 | 226.2 | 5.39 | 30.9 | 0 | 35.3 |
+| ff, 1.98 V, 70 C, high passives | 192.3 | 0.39 | 1.19 | 290.4 | 5.31 | 40.1 | 0 | 35.2 |
+| ss, 1.62 V, 0 C, low passives | 234.4 | 0.19 | 0.35 | 155.9 | 3.24 | 42.1 | 0 | 35.7 |
+| ff, 1.62 V, 70 C, low passives | 166.7 | 0.17 | 0.29 | 176.2 | 4.35 | 38.8 | 0 | 35.4 |
+| ss, 1.98 V, 0 C, high passives | 203.6 | 0.31 | 0.64 | 271.7 | 4.47 | 39.6 | 0 | 35.3 |
 
-CROSSINGS_MISS
+Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.19 LSB against 1.
+It stays in `signoff/pending` after three recorded attempts. At fast transistors with slow
+passives the delay grows faster than the ladder resistance, so the lower eight steps are shorter
+than the upper eight, and the design notes give the attempts and the analysis.
 
 `make crossings` runs each block's shortest testbench (`delay`, `ladder`, `pulse` and
 `standby`) once at every crossing. Its last results are in the design notes.
@@ -63,7 +90,18 @@ kit's device generators in Magic and wire them, and `make layout` writes `build/
 Each drawn cell has its own configuration of kind analog, with DRC in Magic and KLayout, LVS in
 netgen, extraction and one row on that block alone.
 
-CORE_TABLE
+| configuration | DRC (Magic, KLayout) | LVS | row | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| `signoff/ladder.toml` | clean | match | resistance DNL at DC, at most 0.5 LSB | 0.59 | 0.90 | 0.44 | missed, pending |
+| `signoff/delay_pair.toml` | clean | match | full scale between two fixed kit ladders, 150 to 300 ps | 244.8 | 345.1 | 200.6 | missed, pending |
+
+The drawn ladder takes 1575 um2 and the delay pair 266 um2. The ladder's own row misses because
+its resistance steps at DC still rest on a balance: at code 7 the bit-3 switch sits seven units
+above ground and its raised on-resistance shortens the 7 to 8 step, which the charge drawn by the
+group bridges evens out in the transient. The delay pair's row misses because its two fixed
+resistors carry none of the ladder's node and bridge capacitance, which takes about a quarter off
+the full scale in the channel, where the pair is centred. The planted layout fault (the bit 1
+bypass switch on the tap3 bus) is caught by LVS in `signoff/ladder.toml`.
 
 ## Use
 
@@ -82,7 +120,7 @@ make signoff    # every row at every corner, the mismatch run and the planted fa
 ```
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
-configuration in `signoff/`, then prints `signoff/pending`. CI_TIME_SENTENCE
+configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 7 minutes 16 seconds on 8 cores.
 
 ## Blocks
 
