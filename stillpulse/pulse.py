@@ -1,9 +1,8 @@
 """Amplitude and spectrum of one settled pulse from the pulse testbench's record."""
-import os
 import sys
 
 from . import measure
-from .record import RecordError, read_columns, resample, rising_edges
+from .record import RecordError, report, resample, rising_edges
 
 # the first two triggers wake the block, the third gives the settled pulse
 SETTLED = 2
@@ -27,16 +26,7 @@ def analyse(time, trigger, out):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulse.txt")
-    try:
-        time, trigger, out = read_columns(path, ["v(trig)", "v(out)"])
-        figures = analyse(time, trigger, out)
-    except RecordError as error:
-        print(f"pulse: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("pulse", "pulse.txt", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import os
+import sys
+
 import numpy as np
 
 
@@ -60,3 +63,20 @@ def rising_edges(time, value, threshold):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (threshold - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def report(bench, record, analyse, argv):
+    """Run analyse on the trigger and output columns of a record and print its figures.
+
+    The record is argv[1], or the named file in the run folder that signoff gives.
+    """
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), record)
+    try:
+        time, trigger, out = read_columns(path, ["v(trig)", "v(out)"])
+        figures = analyse(time, trigger, out)
+    except RecordError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

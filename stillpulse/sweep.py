@@ -1,11 +1,10 @@
 """Delay linearity and pulse spectrum from the sweep testbench's record."""
-import os
 import sys
 
 import numpy as np
 
 from . import measure
-from .record import RecordError, read_columns, resample, rising_edges
+from .record import RecordError, report, resample, rising_edges
 
 CODES = 16
 WARMUP = 1
@@ -46,16 +45,7 @@ def analyse(time, trigger, out):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sweep.txt")
-    try:
-        time, trigger, out = read_columns(path, ["v(trig)", "v(out)"])
-        figures = analyse(time, trigger, out)
-    except RecordError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sweep", "sweep.txt", analyse, argv)
 
 
 if __name__ == "__main__":
