@@ -124,15 +124,4 @@ pin src m1 [expr {$right - 0.5}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
 pin vdd m1 $left [expr {$vdd_y - 0.25}] [expr {$left + 0.5}] [expr {$vdd_y + 0.25}]
 pin vss m1 $left [expr {$vss_y - 0.25}] [expr {$left + 0.5}] [expr {$vss_y + 0.25}]
 
-# magic's own rules before writing
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
-if {$errors ne "" && $errors > 0} {
-    puts "drc errors: $errors"
-    exit 1
-}
-gds write $out_dir/$top.gds
-quit -noprompt
+finish $top $out_dir

@@ -203,3 +203,18 @@ proc tap {kind x1 x2 y} {
     rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     hwire m1 $y $x1 $x2 0.5
 }
+
+# magic's own rules, then the gds; an error leaves no gds behind
+proc finish {top out_dir} {
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    foreach {why boxes} [drc listall why] { puts "drc: $why [lrange $boxes 0 3]" }
+    if {$errors ne "" && $errors > 0} {
+        puts "drc errors: $errors"
+        exit 1
+    }
+    gds write $out_dir/$top.gds
+    quit -noprompt
+}
