@@ -162,7 +162,7 @@ the second clock edge after `en` rises, arms it one clock later, and disarms and
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
-| `layout/` | the Magic Tcl scripts of the drawn cells, and the script that renders the picture |
+| `layout/` | the Magic Tcl scripts of the drawn cells, the drawing procedures they share, and the script that renders the picture |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `ladder` and `pair` for the drawn cells' own rows, `delay` and `pulse` for the blocks |
 | `stillpulse/` | the measurements that the `sweep`, `channel` and `pulse` testbenches run on their records |
