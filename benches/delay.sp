@@ -49,20 +49,5 @@ while code < 16
   echo "delay_{$name}_ps = $&value"
   let code = code + 1
 end
-
-* endpoint fit
-let fullscale = delay[15] - delay[0]
-let lsb = fullscale / 15
-let dnl = 0
-let code = 1
-while code < 16
-  let error = abs((delay[code] - delay[code - 1]) / lsb - 1)
-  if error > dnl
-    let dnl = error
-  end
-  let code = code + 1
-end
-echo "fullscale_ps = $&fullscale"
-echo "dnl_lsb = $&dnl"
 .endc
 .end

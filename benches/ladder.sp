@@ -63,18 +63,5 @@ echo "ron_bit0_ohm = $&ron0"
 echo "ron_bit1_ohm = $&ron1"
 echo "ron_bit2_ohm = $&ron2"
 echo "ron_bit3_ohm = $&ron3"
-
-* endpoint fit
-let lsb = (resistance[15] - resistance[0]) / 15
-let dnl = 0
-let code = 1
-while code < 16
-  let error = abs((resistance[code] - resistance[code - 1]) / lsb - 1)
-  if error > dnl
-    let dnl = error
-  end
-  let code = code + 1
-end
-echo "r_dnl_lsb = $&dnl"
 .endc
 .end

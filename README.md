@@ -165,7 +165,7 @@ the second clock edge after `en` rises, arms it one clock later, and disarms and
 | `layout/` | the Magic Tcl scripts of the drawn cells, the drawing procedures they share, and the script that renders the picture |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `ladder` and `pair` for the drawn cells' own rows, `delay` and `pulse` for the blocks |
-| `stillpulse/` | the measurements that the `sweep`, `channel` and `pulse` testbenches run on their records |
+| `stillpulse/` | the measurements that the `sweep`, `channel` and `pulse` testbenches run on their records, and the endpoint fit of the per-code figures that `delay` and `ladder` print |
 | `tests/` | tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review, the design notes and the picture of the core |
