@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -32,13 +33,14 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    path = "/tmp/render_core.gds"
-    layout.write(path)
-    view.load_layout(path, True)
-    view.load_layer_props(layers)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(output, 1000, 500)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "core.gds")
+        layout.write(path)
+        view.load_layout(path, True)
+        view.load_layer_props(layers)
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(output, 1000, 500)
 
 
 if __name__ == "__main__":
