@@ -27,7 +27,7 @@ The ladder and the delay pair are drawn, and every figure below simulates them f
 extracted layouts. The other blocks are still simulated from their schematics with estimated
 wire loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
 No figure comes from a model. The figures come from `signoff run signoff/stillpulse.toml`
-(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on commit 6aa1ef5, on a clean clone with an empty HOME.
+(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on commit eb1fd02, on a clean clone with an empty HOME.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ make signoff    # every row at every corner, the mismatch run and the planted fa
 ```
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
-configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 5 minutes 58 seconds on 8 cores.
+configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 6 minutes 3 seconds on 8 cores.
 
 ## Blocks
 
