@@ -1,0 +1,97 @@
+`timescale 1ns / 1ps
+
+// Real-number model of one channel: the delay line, the pulse generator and the gated rail.
+//   delay(code) = t0 + k * R(code)
+//   pulse peak  = delayed edge + latency, amplitude vpp
+//   rail ready  = sleep low for rail_ns
+// The parameters below are the typical corner's. +channel_params=FILE replaces every one of
+// them with lines of "name value" (r0_ohm to r15_ohm for the ladder), and a file that misses
+// or garbles one stops the simulation.
+module channel_model #(
+  parameter real PULSE_WIDTH_NS = 0.5
+) (
+  input  logic       trig,
+  input  logic [3:0] code,
+  input  logic       sleep,
+  input  logic       arm,
+  output logic       delayed,
+  output logic       pulse,
+  output real        pulse_vpp_mv
+);
+
+  real t0_ps = 217.5;
+  real k_ps_per_ohm = 0.06778;
+  real r_ohm [16] = '{440.3, 635.8, 817.4, 1003.6, 1154.0, 1337.1, 1515.3, 1695.8,
+                      1766.0, 1949.5, 2129.7, 2311.5, 2481.4, 2661.9, 2840.2, 3019.7};
+  real latency_ps = 1500.0;
+  real vpp_mv = 180.0;
+  real rail_ns = 10.0;
+
+  real sleep_fell_ns;
+  real peak_ns;
+
+  function automatic real delay_ps(input logic [3:0] value);
+    return t0_ps + k_ps_per_ohm * r_ohm[value];
+  endfunction
+
+  function automatic logic rail_ready();
+    return !sleep && ($realtime - sleep_fell_ns >= rail_ns);
+  endfunction
+
+  // parameters of another corner
+  initial begin : load
+    string path;
+    string name;
+    real value;
+    int fd;
+    int fields;
+    int seen;
+    int index;
+
+    if ($value$plusargs("channel_params=%s", path)) begin
+      fd = $fopen(path, "r");
+      if (fd == 0) $fatal(1, "channel_model: cannot open %s", path);
+      seen = 0;
+      while (!$feof(fd)) begin
+        fields = $fscanf(fd, "%s %f\n", name, value);
+        if (fields != 2) $fatal(1, "channel_model: unparsed line in %s", path);
+        if (name == "t0_ps") t0_ps = value;
+        else if (name == "k_ps_per_ohm") k_ps_per_ohm = value;
+        else if (name == "latency_ps") latency_ps = value;
+        else if (name == "vpp_mv") vpp_mv = value;
+        else if (name == "rail_ns") rail_ns = value;
+        else if ($sscanf(name, "r%d_ohm", index) == 1 && index >= 0 && index < 16) r_ohm[index] = value;
+        else $fatal(1, "channel_model: unknown parameter %s in %s", name, path);
+        seen++;
+      end
+      $fclose(fd);
+      if (seen != 21) $fatal(1, "channel_model: %0d parameters in %s, expected 21", seen, path);
+    end
+  end
+
+  initial begin
+    delayed = 1'b0;
+    pulse = 1'b0;
+    pulse_vpp_mv = 0.0;
+    sleep_fell_ns = 0.0;
+  end
+
+  always @(negedge sleep) sleep_fell_ns = $realtime;
+
+  // the delay pair follows the trigger whenever the rail is up
+  always @(trig) begin
+    if (rail_ready()) delayed <= #(delay_ps(code) / 1000.0) trig;
+  end
+
+  // the oneshot fires only while armed, and a rail still rising gives no in-spec pulse
+  always @(posedge trig) begin
+    if (arm && !sleep) begin
+      peak_ns = (delay_ps(code) + latency_ps) / 1000.0;
+      pulse <= #(peak_ns - PULSE_WIDTH_NS / 2.0) 1'b1;
+      pulse <= #(peak_ns + PULSE_WIDTH_NS / 2.0) 1'b0;
+      pulse_vpp_mv <= #(peak_ns - PULSE_WIDTH_NS / 2.0) (rail_ready() ? vpp_mv : 0.0);
+      pulse_vpp_mv <= #(peak_ns + PULSE_WIDTH_NS / 2.0) 0.0;
+    end
+  end
+
+endmodule
