@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 DRAWN := ladder delay_pair
 
-.PHONY: all cosim layout picture test typical crossings signoff clean
+.PHONY: all cosim layout picture test seq typical crossings signoff clean
 
 all: cosim layout
 
@@ -35,6 +35,10 @@ picture: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer testbench in Icarus and Verilator, and its reset test
+seq:
+	$(PYTHON) -m stillpulse.seq --strict build/seq
 
 # the whole channel at the typical corner, sequencer in d_cosim
 typical: cosim
