@@ -236,7 +236,7 @@ module sequencer_tb;
     burst(9.9, 3);
     idle(4);
 
-    // en dropped while waking, seen high once and twice
+    // en dropped before and during WAKE, seen high once and twice
     glitch_en(1'b1, 0.5, 12.0);
     idle(6);
     glitch_en(1'b1, 0.5, 22.0);
@@ -276,7 +276,7 @@ module sequencer_tb;
 
     // reset asserted while waking
     raise_en(0.5);
-    idle(2);
+    idle(1);
     reset_at(6.3);
     lower_en(1.0);
     idle(2);
