@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 DRAWN := ladder delay_pair
 
-.PHONY: all cosim layout picture test typical crossings signoff clean
+.PHONY: all cosim layout picture test typical crossings flow signoff clean
 
 all: cosim layout
 
@@ -44,6 +44,10 @@ typical: cosim
 # each block's shortest testbench once at every crossing, recorded in doc/design_notes.rst
 crossings: cosim layout
 	signoff sim signoff/crossings.toml delay ladder pulse standby --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the sequencer through the kit's OpenROAD flow, as the flow testbench runs it
+flow:
+	flow/run.sh build/flow
 
 signoff: cosim layout
 	signoff run $(CONFIG)
