@@ -8,8 +8,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 DRAWN := ladder delay_pair
+PLOTS ?= doc
 
-.PHONY: all cosim layout picture test seq typical crossings flow signoff clean
+.PHONY: all cosim layout picture plots test seq typical crossings flow signoff clean
 
 all: cosim layout
 
@@ -32,6 +33,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 # the drawn core, delay pair left of the ladder
 picture: layout
 	$(PYTHON_EXE) layout/render.py doc/core.png $(LAYOUT_DIR)/delay_pair.gds $(LAYOUT_DIR)/ladder.gds
+
+# the datasheet's curves from the records of the last signoff run
+plots:
+	$(PYTHON) -m stillpulse.plots build/signoff/stillpulse/spec $(PLOTS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,33 @@
+import pytest
+
+from stillpulse import plots
+from stillpulse.record import RecordError
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values(tmp_path, rows):
+    (tmp_path / "values.csv").write_text(HEADER + "".join(f"{row}\n" for row in rows))
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_corner_either_order(tmp_path, order):
+    rows = ["bandwidth,tt,4.47,GHz,schematic", "bandwidth,ss_cold,3.13,GHz,schematic",
+            "amplitude,ff_hot,1.0,mV,schematic"][::order]
+    assert plots.lowest_corner(values(tmp_path, rows), "bandwidth") == "ss_cold"
+
+
+def test_lowest_corner_without_the_row_fails(tmp_path):
+    with pytest.raises(RecordError):
+        plots.lowest_corner(values(tmp_path, ["amplitude,tt,228.8,mV,schematic"]), "bandwidth")
+
+
+def test_lowest_corner_without_values_fails(tmp_path):
+    with pytest.raises(RecordError):
+        plots.lowest_corner(str(tmp_path), "bandwidth")
+
+
+def test_lowest_corner_with_a_garbled_value_fails(tmp_path):
+    with pytest.raises(RecordError):
+        plots.lowest_corner(values(tmp_path, ["bandwidth,tt,fast,GHz,schematic"]), "bandwidth")
