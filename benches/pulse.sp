@@ -36,7 +36,7 @@ Cwire_vddv vddv 0 20f
 Rport out 0 50
 Cpad out 0 0.3p
 
-.save v(trig) v(out) v(pulse) v(tap_a) v(tap_e) v(vddv) i(Vsup)
+.save v(trig) v(delayed) v(out) v(pulse) v(tap_a) v(tap_e) v(vddv) i(Vsup)
 .tran 1p 42n
 
 .control
@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pulse.txt v(trig) v(out)
+wrdata pulse.txt v(trig) v(delayed) v(out)
 let half = 0.5 * v(vddv)[0]
 let level = v(vddv)[0]
 

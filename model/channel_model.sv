@@ -1,12 +1,12 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 // Real-number model of one channel: the delay line, the pulse generator and the gated rail.
 //   delay(code) = t0 + k * R(code)
 //   pulse peak  = delayed edge + latency, amplitude vpp
 //   rail ready  = sleep low for rail_ns
 // The parameters below are the typical corner's. +channel_params=FILE replaces every one of
-// them with lines of "name value" (r0_ohm to r15_ohm for the ladder), and a file that misses
-// or garbles one stops the simulation.
+// them with lines of "name value" (r0_ohm to r15_ohm for the ladder), and a file that misses,
+// repeats or garbles one stops the simulation.
 module channel_model #(
   parameter real PULSE_WIDTH_NS = 0.5
 ) (
@@ -38,34 +38,42 @@ module channel_model #(
     return !sleep && ($realtime - sleep_fell_ns >= rail_ns);
   endfunction
 
-  // parameters of another corner
+  // parameters of another corner, each given once
   initial begin : load
     string path;
     string name;
     real value;
     int fd;
     int fields;
-    int seen;
     int index;
+    int slot;
+    int count;
+    bit given [21];
 
     if ($value$plusargs("channel_params=%s", path)) begin
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "channel_model: cannot open %s", path);
-      seen = 0;
+      foreach (given[i]) given[i] = 1'b0;
       while (!$feof(fd)) begin
         fields = $fscanf(fd, "%s %f\n", name, value);
         if (fields != 2) $fatal(1, "channel_model: unparsed line in %s", path);
-        if (name == "t0_ps") t0_ps = value;
-        else if (name == "k_ps_per_ohm") k_ps_per_ohm = value;
-        else if (name == "latency_ps") latency_ps = value;
-        else if (name == "vpp_mv") vpp_mv = value;
-        else if (name == "rail_ns") rail_ns = value;
-        else if ($sscanf(name, "r%d_ohm", index) == 1 && index >= 0 && index < 16) r_ohm[index] = value;
+        if (name == "t0_ps") begin t0_ps = value; slot = 16; end
+        else if (name == "k_ps_per_ohm") begin k_ps_per_ohm = value; slot = 17; end
+        else if (name == "latency_ps") begin latency_ps = value; slot = 18; end
+        else if (name == "vpp_mv") begin vpp_mv = value; slot = 19; end
+        else if (name == "rail_ns") begin rail_ns = value; slot = 20; end
+        else if ($sscanf(name, "r%d_ohm", index) == 1 && index >= 0 && index < 16) begin
+          r_ohm[index] = value;
+          slot = index;
+        end
         else $fatal(1, "channel_model: unknown parameter %s in %s", name, path);
-        seen++;
+        if (given[slot]) $fatal(1, "channel_model: %s given twice in %s", name, path);
+        given[slot] = 1'b1;
       end
       $fclose(fd);
-      if (seen != 21) $fatal(1, "channel_model: %0d parameters in %s, expected 21", seen, path);
+      count = 0;
+      foreach (given[i]) count += given[i];
+      if (count != 21) $fatal(1, "channel_model: %0d parameters in %s, expected 21", count, path);
     end
   end
 

@@ -1,0 +1,187 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stillpulse import model
+from stillpulse.record import RecordError
+from synthetic import gaussian_fifth
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(model.ROOT)
+STEP = 1e-12
+SIGMA = 59e-12
+
+
+def linear_delays(first=250.0, step=12.0):
+    return first + step * np.arange(model.CODES)
+
+
+def printed(delays):
+    return "\n".join(f"model_delay_{code}_ps = {value:.4f}" for code, value in enumerate(delays)) + "\n"
+
+
+def test_pair_fit_known_answer():
+    t0, slope = model.fit_pair(200.0, 350.0, 400.0, 3400.0)
+    assert slope == pytest.approx(0.05)
+    assert t0 == pytest.approx(180.0)
+
+
+@pytest.mark.parametrize("delays, resistances", [((350.0, 200.0), (400.0, 3400.0)),
+                                                 ((200.0, 350.0), (3400.0, 400.0))])
+def test_pair_fit_needs_both_to_grow(delays, resistances):
+    with pytest.raises(RecordError):
+        model.fit_pair(*delays, *resistances)
+
+
+def test_model_delays_follow_the_ladder():
+    assert model.model_delays(180.0, 0.05, [400.0, 1000.0]) == pytest.approx([200.0, 230.0])
+
+
+def test_error_known_answer():
+    transistor = linear_delays()
+    modelled = transistor.copy()
+    modelled[7] += 3.6
+    error, code = model.delay_error(modelled, transistor)
+    assert error == pytest.approx(100 * 3.6 / 180.0)
+    assert code == 7
+
+
+@pytest.mark.parametrize("low, high, worst", [(2.0, -5.0, 11), (5.0, -2.0, 3), (-5.0, 2.0, 3)])
+def test_the_larger_error_wins_in_either_order(low, high, worst):
+    transistor = linear_delays()
+    modelled = transistor.copy()
+    modelled[3] += low
+    modelled[11] += high
+    error, code = model.delay_error(modelled, transistor)
+    assert error == pytest.approx(100 * 5.0 / 180.0)
+    assert code == worst
+
+
+def test_error_needs_every_code_and_a_growing_delay():
+    with pytest.raises(RecordError):
+        model.delay_error(linear_delays()[:15], linear_delays()[:15])
+    with pytest.raises(RecordError):
+        model.delay_error(linear_delays(), linear_delays()[::-1])
+
+
+def test_figure_read_once():
+    text = "pair_delay_0_ps = 247.361\nsrc_level_0_v = 0.2044\n"
+    assert model.read_figure(text, "pair_delay_0_ps") == pytest.approx(247.361)
+
+
+@pytest.mark.parametrize("text", ["src_level_0_v = 0.2044\n",
+                                  "pair_delay_0_ps = 247.361\npair_delay_0_ps = 250\n",
+                                  "pair_delay_0_ps = 2x47\n",
+                                  "pair_delay_0_ps = nan\n"])
+def test_a_missing_repeated_or_garbled_figure_fails(text):
+    with pytest.raises(RecordError):
+        model.read_figure(text, "pair_delay_0_ps")
+
+
+def test_simulators_agree():
+    delays = linear_delays()
+    text = printed(delays)
+    assert model.compare_simulators({"icarus": text, "verilator": text}) == pytest.approx(delays)
+
+
+def test_simulators_that_disagree_fail():
+    delays = linear_delays()
+    shifted = delays.copy()
+    shifted[5] += 0.5
+    with pytest.raises(RecordError):
+        model.compare_simulators({"icarus": printed(delays), "verilator": printed(shifted)})
+
+
+@pytest.mark.parametrize("case", ["model_delays_garbled.txt", "model_delays_missing_code.txt", "empty.txt"])
+def test_a_broken_model_output_fails(case):
+    text = (CASES / case).read_text()
+    with pytest.raises(RecordError):
+        model.compare_simulators({"icarus": text})
+
+
+def pulse_record(delayed_at=5.25e-9, latency=440e-12, amplitude=0.1):
+    """Triggers every 10 ns from 2 ns, each delayed edge followed by one pulse."""
+    time = np.arange(0, 42e-9, STEP)
+    trigger = np.zeros_like(time)
+    delayed = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for index in range(4):
+        start = index * 10e-9
+        trigger += 1.8 * np.clip((time - start - 2e-9) / 100e-12 + 0.5, 0, 1)
+        trigger -= 1.8 * np.clip((time - start - 7e-9) / 100e-12 + 0.5, 0, 1)
+        delayed += 1.8 * np.clip((time - start - delayed_at) / 50e-12 + 0.5, 0, 1)
+        delayed -= 1.8 * np.clip((time - start - 8e-9) / 50e-12 + 0.5, 0, 1)
+        out += gaussian_fifth(time - start - delayed_at - latency, SIGMA, amplitude)
+    return time, trigger, delayed, out
+
+
+def test_pulse_known_answer():
+    figures = model.pulse_figures(*pulse_record())
+    assert figures["latency_ps"] == pytest.approx(440.0, abs=1.0)
+    assert figures["vpp_mv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_a_pulse_before_its_delayed_edge_fails():
+    with pytest.raises(RecordError):
+        model.pulse_figures(*pulse_record(delayed_at=3e-9, latency=-0.5e-9))
+
+
+def test_a_pulse_record_without_delayed_edges_fails():
+    time, trigger, delayed, out = pulse_record()
+    with pytest.raises(RecordError):
+        model.pulse_figures(time, trigger, np.zeros_like(delayed), out)
+
+
+def test_wake_is_two_clocks_and_the_rail():
+    assert model.wake_ns(5.9) == pytest.approx(25.9)
+
+
+def parameters(t0=220.0, slope=0.06):
+    values = {"t0_ps": t0, "k_ps_per_ohm": slope, "latency_ps": 440.0, "vpp_mv": 235.0, "rail_ns": 6.0}
+    values.update({f"r{code}_ohm": 360.0 + 180.0 * code for code in range(model.CODES)})
+    return values
+
+
+def test_parameter_file_lists_every_parameter_once():
+    lines = model.parameter_text(parameters()).splitlines()
+    assert [line.split()[0] for line in lines] == model.PARAMETERS
+    assert len(lines) == 21
+
+
+def test_parameter_file_without_a_value_fails():
+    values = parameters()
+    del values["vpp_mv"]
+    with pytest.raises(RecordError):
+        model.parameter_text(values)
+
+
+@pytest.fixture(scope="module")
+def icarus_sweep(tmp_path_factory):
+    build = tmp_path_factory.mktemp("icarus") / "delay_sweep.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "delay_sweep", "-o", str(build),
+                    str(ROOT / "model" / "channel_model.sv"), str(ROOT / "model" / "delay_sweep.sv")],
+                   check=True)
+    return build
+
+
+def run_model(build, path):
+    return subprocess.run(["vvp", "-n", str(build), f"+channel_params={path}"],
+                          capture_output=True, text=True)
+
+
+def test_model_delay_from_its_parameters(icarus_sweep, tmp_path):
+    path = tmp_path / "channel_params.txt"
+    path.write_text(model.parameter_text(parameters(t0=220.0, slope=0.06)))
+    result = run_model(icarus_sweep, path)
+    assert result.returncode == 0
+    delays = model.compare_simulators({"icarus": result.stdout})
+    assert delays == pytest.approx(220.0 + 0.06 * (360.0 + 180.0 * np.arange(16)), abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["channel_params_without_rail.txt", "channel_params_repeated.txt", "empty.txt"])
+def test_model_stops_on_a_broken_parameter_file(icarus_sweep, case):
+    result = run_model(icarus_sweep, CASES / case)
+    assert result.returncode != 0
+    assert "model_delay_0_ps" not in result.stdout
