@@ -19,13 +19,13 @@ module channel_model #(
   output real        pulse_vpp_mv
 );
 
-  real t0_ps = 217.5;
-  real k_ps_per_ohm = 0.06778;
-  real r_ohm [16] = '{440.3, 635.8, 817.4, 1003.6, 1154.0, 1337.1, 1515.3, 1695.8,
-                      1766.0, 1949.5, 2129.7, 2311.5, 2481.4, 2661.9, 2840.2, 3019.7};
-  real latency_ps = 1500.0;
-  real vpp_mv = 180.0;
-  real rail_ns = 10.0;
+  real t0_ps = 223.79;
+  real k_ps_per_ohm = 0.065699;
+  real r_ohm [16] = '{358.7, 547.5, 731.3, 918.0, 1089.1, 1275.3, 1458.9, 1644.6,
+                      1765.1, 1947.9, 2128.3, 2310.2, 2481.4, 2661.9, 2840.2, 3019.7};
+  real latency_ps = 440.6;
+  real vpp_mv = 235.5;
+  real rail_ns = 5.90;
 
   real sleep_fell_ns;
   real peak_ns;

@@ -34,6 +34,7 @@ let half = 0.5 * level
 let ready = 0.98 * level
 let fell = -1
 let rose = -1
+let final = -1
 meas tran fell when v(sleep)=$&half fall=1
 meas tran rose when v(xdut.vddv)=$&ready rise=last
 meas tran final find v(xdut.vddv) at=40n
@@ -44,9 +45,5 @@ end
 let rail = (rose - fell) * 1e9
 echo "rail_ns = $&rail"
 echo "rail_final_v = $&final"
-let fine = 0.9975 * level
-meas tran near when v(xdut.vddv)=$&fine rise=last
-let near_ns = (near - fell) * 1e9
-echo "rail_fine_ns = $&near_ns"
 .endc
 .end
