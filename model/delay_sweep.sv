@@ -26,7 +26,7 @@ module delay_sweep;
     #10 sleep = 1'b0;
     #90 arm = 1'b1;
 
-    // one trigger a code, 10 ns apart
+    // one trigger a code
     for (int value = 0; value < 16; value++) begin
       code = value[3:0];
       #5;

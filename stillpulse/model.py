@@ -174,16 +174,17 @@ class Corner:
         return text
 
 
-def deck(*parts):
+def project_path(*parts):
     return os.path.join(ROOT, *parts)
 
 
 def simulate_model(corner, parameters_path):
-    sources = [deck("model", "channel_model.sv"), deck("model", "delay_sweep.sv")]
+    sources = [project_path("model", "channel_model.sv"), project_path("model", "delay_sweep.sv")]
     option = f"+channel_params={parameters_path}"
     outputs = {}
 
-    corner.run("icarus_build", ["iverilog", "-g2012", "-s", "delay_sweep", "-o", "delay_sweep.vvp", *sources])
+    corner.run("icarus_build", [
+        "iverilog", "-g2012", "-s", "delay_sweep", "-o", "delay_sweep.vvp", *sources])
     outputs["icarus"] = corner.run("icarus", ["vvp", "-n", "delay_sweep.vvp", option])
 
     # the model's delays are run-time values, so their zero-delay warning is expected
@@ -199,20 +200,21 @@ def run(environment):
     corner = Corner(environment)
 
     # pair at codes 0 and 15, then the ladder at the src levels that the pair reached
-    text = corner.spice("pair", deck("model", "decks", "pair.sp"))
+    text = corner.spice("pair", project_path("model", "decks", "pair.sp"))
     pair = {name: read_figure(text, name) for name in (
         "pair_delay_0_ps", "pair_delay_15_ps", "src_level_0_v", "src_level_15_v")}
     levels = [f".csparam level_0={pair['src_level_0_v']:.6g}",
               f".csparam level_15={pair['src_level_15_v']:.6g}"]
-    text = corner.spice("ladder", deck("model", "decks", "ladder.sp"), levels)
+    text = corner.spice("ladder", project_path("model", "decks", "ladder.sp"), levels)
     resistances = read_codes(text, "r_{}_ohm")
     t0, slope = fit_pair(pair["pair_delay_0_ps"], pair["pair_delay_15_ps"], resistances[0], resistances[-1])
 
     # pulse generator and gated rail
-    corner.spice("pulse", deck("benches", "pulse.sp"))
+    corner.spice("pulse", project_path("benches", "pulse.sp"))
     pulse = pulse_figures(*read_columns(
         os.path.join(corner.directory, "pulse.txt"), ["v(trig)", "v(delayed)", "v(out)"]))
-    text = corner.spice("rail", deck("model", "decks", "rail.sp"), includes=[deck("cells", "channel.spice")])
+    channel = project_path("cells", "channel.spice")
+    text = corner.spice("rail", project_path("model", "decks", "rail.sp"), includes=[channel])
     rail = read_figure(text, "rail_ns")
 
     # the model at these parameters
@@ -224,7 +226,7 @@ def run(environment):
     model = simulate_model(corner, parameters_path)
 
     # transistors, code stepped
-    text = corner.spice("delay", deck("benches", "delay.sp"))
+    text = corner.spice("delay", project_path("benches", "delay.sp"))
     transistor = read_codes(text, "delay_{}_ps")
     error, worst = delay_error(model, transistor)
 

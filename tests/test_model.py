@@ -185,3 +185,12 @@ def test_model_stops_on_a_broken_parameter_file(icarus_sweep, case):
     result = run_model(icarus_sweep, CASES / case)
     assert result.returncode != 0
     assert "model_delay_0_ps" not in result.stdout
+
+
+def test_the_bench_fails_without_its_run_folder(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main(["model"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
+    assert model.main(["model"]) == 1
