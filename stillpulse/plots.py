@@ -30,6 +30,44 @@ def lowest_corner(values, row):
     return min(figures)[1]
 
 
+def model_delays(spec, corner):
+    """Per-code delays of the model and the transistors from the model bench's record."""
+    path = os.path.join(spec, "model", corner, "delays.txt")
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+        table = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if header[:3] != ["code", "model_ps", "transistor_ps"] or table.shape[0] != 16:
+        raise RecordError(f"{path}: not a table of 16 codes with model and transistor delays")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def delay_figure(spec, output, pyplot):
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(WIDTH, HEIGHT), dpi=DPI)
+    for corner in CORNERS:
+        code, model, transistor = model_delays(spec, corner)
+        line, = left.plot(code, model, "-", linewidth=1, label=corner)
+        left.plot(code, transistor, "o", markersize=3, color=line.get_color())
+        fullscale = transistor[-1] - transistor[0]
+        right.plot(code, 100 * (model - transistor) / fullscale, "-o", markersize=3,
+                   color=line.get_color(), label=corner)
+    left.set_xlabel("code")
+    left.set_ylabel("trig to delayed (ps)")
+    right.set_xlabel("code")
+    right.set_ylabel("model less transistors (% of full scale)")
+    for limit in (-5, 5):
+        right.axhline(limit, color="grey", linewidth=0.5)
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.3)
+    left.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(output, "delay.png"))
+    pyplot.close(figure)
+
+
 def sweep_pulse(spec, corner, code):
     time, trigger, out = read_columns(os.path.join(spec, "sweep", corner, "sweep.txt"),
                                       ["v(trig)", "v(out)"])
@@ -96,6 +134,7 @@ def main(argv):
 
     os.makedirs(output, exist_ok=True)
     try:
+        delay_figure(spec, output, pyplot)
         pulse_figure(spec, output, pyplot)
         wake_figure(spec, output, pyplot)
     except RecordError as error:
