@@ -34,9 +34,12 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 picture: layout
 	$(PYTHON_EXE) layout/render.py doc/core.png $(LAYOUT_DIR)/delay_pair.gds $(LAYOUT_DIR)/ladder.gds
 
-# the datasheet's curves from the records of the last signoff run
+# the datasheet's curves and table of rows from the records of the last signoff run
+RUN ?= the last signoff run
 plots:
+	mkdir -p $(PLOTS)
 	$(PYTHON) -m stillpulse.plots build/signoff/stillpulse/spec $(PLOTS)
+	$(PYTHON) -m stillpulse.datasheet signoff/stillpulse.limits.toml build/signoff/stillpulse/spec/values.csv "$(RUN)" > $(PLOTS)/figures.rst
 
 test:
 	$(PYTHON) -m pytest -q tests
