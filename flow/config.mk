@@ -7,11 +7,16 @@ export VERILOG_FILES = $(flow_dir)/../rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/constraint.sdc
 
-# the kit's slow and fast views nearest the specification's supply and temperature range
+# The kit has no view at 0 or 70 C, so the range is bounded by its ss views at 1.60 V and its ff
+# views at 1.95 V, each at -40 and 100 C. At 1.60 V the cold ss view is the slower one
+# (temperature inversion), so slow is ss cold. Both hot views are repaired and timed as well,
+# so that neither end of temperature is assumed.
 cell_lib = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(cell_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export CORNERS = slow fast slow_hot fast_hot
+export SLOW_LIB_FILES = $(cell_lib)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(cell_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_HOT_LIB_FILES = $(cell_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_HOT_LIB_FILES = $(cell_lib)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # The SDC is read again once the clock tree is built, so that the port delays count from the

@@ -7,7 +7,10 @@ import xml.etree.ElementTree as ElementTree
 
 from .record import RecordError
 
-CORNERS = ("slow", "fast")
+# The kit's views that bound 0 to 70 C at the supply's ends: ss at 1.60 V and ff at 1.95 V, both
+# at -40 and 100 C. Temperature inversion makes the cold ss view the slower one at 1.60 V, so
+# neither end of temperature is assumed and all four are timed.
+VIEWS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 CHECKS = ("setup", "hold")
 STAGE = os.path.join("sky130hd", "sequencer", "base")
 
@@ -18,7 +21,7 @@ FINISH_METRICS = (
     "finish__timing__drv__max_fanout",
 )
 
-# OpenSTA reports an unconstrained corner as a slack of about 1e30
+# OpenSTA reports an unconstrained view as a slack of about 1e30
 LARGEST_SLACK_NS = 1e6
 
 
@@ -62,25 +65,27 @@ def count_drc_markers(path):
 
 
 def read_corner_slack(text, name="corner slack"):
-    """{(corner, check): slack in ns} from lines 'CORNER CHECK SLACK'."""
+    """{(view, check): slack in ns} from lines 'VIEW CHECK SLACK'."""
     slack = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         fields = line.split()
         if len(fields) != 3 or fields[1] not in CHECKS:
-            raise RecordError(f"{name}: line {number} is not 'corner check slack': {line!r}")
-        corner, check, value = fields
+            raise RecordError(f"{name}: line {number} is not 'view check slack': {line!r}")
+        view, check, value = fields
         try:
             value = float(value)
         except ValueError as error:
             raise RecordError(f"{name}: line {number}: unparsed slack {value!r}") from error
+        if view not in VIEWS:
+            raise RecordError(f"{name}: line {number}: {view} is not a view that bounds the range")
         if not abs(value) < LARGEST_SLACK_NS:
-            raise RecordError(f"{name}: {check} at {corner} reads {value}, so no path is constrained")
-        if (corner, check) in slack:
-            raise RecordError(f"{name}: {check} at {corner} reported twice")
-        slack[corner, check] = value
-    missing = [f"{check} at {corner}" for corner in CORNERS for check in CHECKS if (corner, check) not in slack]
+            raise RecordError(f"{name}: {check} at {view} reads {value}, so no path is constrained")
+        if (view, check) in slack:
+            raise RecordError(f"{name}: {check} at {view} reported twice")
+        slack[view, check] = value
+    missing = [f"{check} at {view}" for view in VIEWS for check in CHECKS if (view, check) not in slack]
     if missing:
         raise RecordError(f"{name}: no {', '.join(missing)}")
     return slack
@@ -98,8 +103,8 @@ def figures(folder):
     slack = read_corner_slack(read_text(path), path)
     return {
         "violations": sum(counts.values()),
-        "setup_slack_ns": min(slack[corner, "setup"] for corner in CORNERS),
-        "hold_slack_ns": min(slack[corner, "hold"] for corner in CORNERS),
+        "setup_slack_ns": min(slack[view, "setup"] for view in VIEWS),
+        "hold_slack_ns": min(slack[view, "hold"] for view in VIEWS),
     }
 
 

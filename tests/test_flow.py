@@ -38,18 +38,33 @@ def test_known_run(run):
     }
 
 
-@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-@pytest.mark.parametrize("worse", ["slow", "fast"])
-def test_worst_corner_in_either_order(run, order, worse):
-    slack = {
-        corner: {"setup": 0.4, "hold": 0.03} if corner == worse else {"setup": 2.5, "hold": 0.6}
-        for corner in flow.CORNERS
-    }
-    lines = [f"{corner} {check} {slack[corner][check]}" for corner in order for check in ("hold", "setup")]
-    rewrite(run, "flow_corner_slack.rpt", "\n".join(lines) + "\n")
+def slack_report(slack, views):
+    lines = [f"{view} {check} {slack[view, check]}\n" for view in views for check in ("hold", "setup")]
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("order", [flow.VIEWS, flow.VIEWS[::-1]], ids=["forward", "reversed"])
+@pytest.mark.parametrize("worse_setup", flow.VIEWS)
+@pytest.mark.parametrize("worse_hold", flow.VIEWS)
+def test_worst_view_in_either_order(run, order, worse_setup, worse_hold):
+    slack = {}
+    for rank, view in enumerate(flow.VIEWS):
+        slack[view, "setup"] = 0.4 if view == worse_setup else 2.5 + 0.1 * rank
+        slack[view, "hold"] = 0.03 if view == worse_hold else 0.6 - 0.1 * rank
+    rewrite(run, "flow_corner_slack.rpt", slack_report(slack, order))
     figures = flow.figures(run)
     assert figures["setup_slack_ns"] == pytest.approx(0.4)
     assert figures["hold_slack_ns"] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("missing", flow.VIEWS)
+def test_a_missing_view_fails(run, missing):
+    lines = (run / LAYOUT["flow_corner_slack.rpt"]).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(missing + " ")]
+    assert len(kept) == len(lines) - 2
+    rewrite(run, "flow_corner_slack.rpt", "".join(kept))
+    with pytest.raises(RecordError, match=missing):
+        flow.figures(run)
 
 
 def test_a_clean_run_counts_nothing(run):
@@ -70,14 +85,26 @@ def test_a_missing_report_fails(run, case):
         flow.figures(run)
 
 
+FIRST_LINES = (
+    "ss_n40C_1v60 setup 0.85\nss_n40C_1v60 hold 0.58\n"
+    "ss_100C_1v60 setup 0.97\nss_100C_1v60 hold 0.51\n"
+    "ff_n40C_1v95 setup 1.58\n"
+)
+FAST_HOT = "ff_100C_1v95 setup 1.61\nff_100C_1v95 hold 0.1\n"
+COMPLETE = FIRST_LINES + "ff_n40C_1v95 hold 0.1\n" + FAST_HOT
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1.58\n",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1.58\nfast hold\n",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1.58\nfast hold nan\n",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1e+30\nfast hold 0.1\n",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1.58\nfast hold 0.1\nfast hold 0.2\n",
-    "slow setup 0.85\nslow hold 0.58\nfast setup 1.58\nfast removal 0.1\n",
+    FIRST_LINES,
+    FIRST_LINES + FAST_HOT,
+    FIRST_LINES + "ff_n40C_1v95 hold\n" + FAST_HOT,
+    FIRST_LINES + "ff_n40C_1v95 hold nan\n" + FAST_HOT,
+    FIRST_LINES + "ff_n40C_1v95 hold 1e+30\n" + FAST_HOT,
+    FIRST_LINES + "ff_n40C_1v95 removal 0.1\n" + FAST_HOT,
+    COMPLETE + "ff_100C_1v95 hold 0.2\n",
+    COMPLETE + "slow setup 0.2\n",
+    COMPLETE + "ss_100C_1v40 setup 0.2\n",
 ])
 def test_a_garbled_slack_report_fails(run, text):
     rewrite(run, "flow_corner_slack.rpt", text)
