@@ -62,7 +62,8 @@ module channel_model #(
         else if (name == "latency_ps") begin latency_ps = value; slot = 18; end
         else if (name == "vpp_mv") begin vpp_mv = value; slot = 19; end
         else if (name == "rail_ns") begin rail_ns = value; slot = 20; end
-        else if ($sscanf(name, "r%d_ohm", index) == 1 && index >= 0 && index < 16) begin
+        else if ($sscanf(name, "r%d", index) == 1 && index >= 0 && index < 16
+                 && name == $sformatf("r%0d_ohm", index)) begin
           r_ohm[index] = value;
           slot = index;
         end

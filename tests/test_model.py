@@ -180,10 +180,16 @@ def test_model_delay_from_its_parameters(icarus_sweep, tmp_path):
     assert delays == pytest.approx(220.0 + 0.06 * (360.0 + 180.0 * np.arange(16)), abs=0.01)
 
 
-@pytest.mark.parametrize("case", ["channel_params_without_rail.txt", "channel_params_repeated.txt", "empty.txt"])
-def test_model_stops_on_a_broken_parameter_file(icarus_sweep, case):
+@pytest.mark.parametrize("case, message", [
+    ("channel_params_without_rail.txt", "20 parameters"),
+    ("channel_params_repeated.txt", "r7_ohm given twice"),
+    ("channel_params_short_name.txt", "unknown parameter r5 "),
+    ("empty.txt", "unparsed line"),
+])
+def test_model_stops_on_a_broken_parameter_file(icarus_sweep, case, message):
     result = run_model(icarus_sweep, CASES / case)
     assert result.returncode != 0
+    assert message in result.stdout + result.stderr
     assert "model_delay_0_ps" not in result.stdout
 
 
