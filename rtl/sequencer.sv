@@ -10,21 +10,26 @@ module sequencer #(
   output logic arm
 );
 
+  // gray sequence, so each transition changes one state bit
   typedef enum logic [1:0] {
-    SLEEP = 2'd0,
-    WAKE  = 2'd1,
-    ARMED = 2'd2,
-    DRAIN = 2'd3
+    SLEEP = 2'b00,
+    WAKE  = 2'b01,
+    ARMED = 2'b11,
+    DRAIN = 2'b10
   } state_t;
 
   localparam int COUNT_BITS = (SETTLE > 1) ? $clog2(SETTLE) : 1;
+  localparam logic [COUNT_BITS-1:0] COUNT_START = COUNT_BITS'(SETTLE - 1);
 
   logic [1:0] reset_sync;
   logic reset_n;
   logic en_sync;
-  state_t state;
-  state_t state_next;
   logic [COUNT_BITS-1:0] count;
+  state_t state_next;
+
+  // Synthesis must keep this encoding. A recoded state register lets en_sync reach several
+  // flops, and a late en_sync can then leave them in a state with no way out.
+  (* fsm_encoding = "none" *) state_t state;
 
   // reset synchroniser: asserts at once, releases on the second clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -55,23 +60,24 @@ module sequencer #(
     endcase
   end
 
-  // state, settle count and registered outputs
+  // The settle count is loaded on every clock asleep rather than on the way into WAKE,
+  // so that en_sync reaches state[0] alone.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state <= SLEEP;
-      count <= '0;
-      sleep <= 1'b1;
-      arm <= 1'b0;
+      count <= COUNT_START;
     end else begin
       state <= state_next;
-      if (state_next == WAKE && state != WAKE) begin
-        count <= COUNT_BITS'(SETTLE - 1);
+      if (state == SLEEP) begin
+        count <= COUNT_START;
       end else if (count != '0) begin
         count <= count - 1'b1;
       end
-      sleep <= (state_next == SLEEP);
-      arm <= (state_next == ARMED);
     end
   end
+
+  // decoded outputs, free of glitches because one state bit changes at a time
+  assign sleep = (state == SLEEP);
+  assign arm = (state == ARMED);
 
 endmodule

@@ -1,13 +1,19 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+  parameter int SETTLE = 1
+);
 
-  localparam int SETTLE = 1;
   localparam real PERIOD_NS = 10.0;
   localparam real TRIGGER_DELAY_NS = 5.0;
   localparam real TRIGGER_HIGH_NS = 2.5;
   localparam real WAKE_LIMIT_NS = 50.0;
   localparam real TOLERANCE_NS = 0.001;
+  localparam real VPP_MIN_MV = 60.0;
+
+  // Outputs are checked 50 ps after reset is asserted, to leave room for gate delays in a
+  // netlist run.
+  localparam real RESET_CHECK_NS = 0.05;
 
   typedef enum logic [1:0] {
     ASLEEP,
@@ -29,7 +35,12 @@ module sequencer_tb;
 
   int failures = 0;
 
-  sequencer #(.SETTLE(SETTLE)) dut (
+  // a synthesised netlist has no parameters
+  sequencer
+`ifndef GATE_LEVEL
+    #(.SETTLE(SETTLE))
+`endif
+    dut (
     .clk(clk),
     .rst_n(rst_n),
     .en(en),
@@ -70,12 +81,16 @@ module sequencer_tb;
 
   always @(posedge clk) en_seen <= en;
 
-  // Reset leaves this model at once but the sequencer two clocks later. The stimulus keeps en
-  // low around every release, so both stay asleep.
+  int release_clocks = 0;
+
+  // like the sequencer, the model stays in reset for two clocks after rst_n rises
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       expected <= ASLEEP;
       settle_left <= 0;
+      release_clocks <= 0;
+    end else if (release_clocks < 2) begin
+      release_clocks <= release_clocks + 1;
     end else begin
       case (expected)
         ASLEEP: begin
@@ -148,7 +163,7 @@ module sequencer_tb;
         fail($sformatf("pulse centre %.4f ns, model gives %.4f ns", pulse_centre_ns,
                        window_centre_ns));
       end
-      if (window_vpp_mv > 0.0) begin
+      if (window_vpp_mv >= VPP_MIN_MV) begin
         if (first_good_ns < 0.0) first_good_ns = pulse_centre_ns;
       end else begin
         fail("armed pulse out of spec");
@@ -205,23 +220,25 @@ module sequencer_tb;
     @(posedge clk);
     #(phase_ns);
     rst_n = 1'b0;
-    #(TOLERANCE_NS);
+    #(RESET_CHECK_NS);
     if (sleep !== 1'b1 || arm !== 1'b0) begin
       fail($sformatf("sleep %b arm %b just after reset", sleep, arm));
     end
   endtask
 
-  task automatic release_reset();
+  task automatic release_reset(input real phase_ns);
     @(posedge clk);
-    #3.0;
+    #(phase_ns);
     rst_n = 1'b1;
   endtask
+
+  real release_phases_ns [4] = '{0.5, 3.0, 7.0, 9.9};
 
   initial begin
     // power-up
     rst_n = 1'b0;
     idle(3);
-    release_reset();
+    release_reset(3.0);
     idle(4);
 
     // bursts with en at several phases of the clock, 0.5 ns being the slowest
@@ -271,7 +288,7 @@ module sequencer_tb;
     idle(3);
     lower_en(1.0);
     idle(2);
-    release_reset();
+    release_reset(3.0);
     idle(6);
 
     // reset asserted while waking
@@ -280,8 +297,20 @@ module sequencer_tb;
     reset_at(6.3);
     lower_en(1.0);
     idle(2);
-    release_reset();
+    release_reset(3.0);
     idle(6);
+
+    // reset released with en high, at several phases of the clock
+    foreach (release_phases_ns[i]) begin
+      raise_en(0.5);
+      check_wake();
+      reset_at(4.0);
+      idle(2);
+      release_reset(release_phases_ns[i]);
+      idle(6);
+      lower_en(0.5);
+      idle(4);
+    end
 
     // two bursts back to back, en low for one clock
     burst(0.5, 4);
