@@ -41,7 +41,7 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# sequencer testbench in Icarus and Verilator, and its reset test
+# sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test
 seq:
 	$(PYTHON) -m stillpulse.seq --strict build/seq
 
