@@ -219,6 +219,38 @@ Tap a at the cells' ratio
    At 3.5 to 1 the pulse left tap a 13 ps narrower and reached tap e 42 ps narrower, and on
    ``pulse`` at tt (schematic) the amplitude fell from 240 to 179 mVpp. Tap a stays at 2 to 1.
 
+Model
+-----
+
+Model delay off the transistors below code 8
+   On ``model`` the model's delay differs from the transistors' by 5.09% of full scale at tt,
+   7.56% at ff_cold and 7.02% at ff_hot (1.68% at ss_cold and 2.54% at ss_hot), against 5%,
+   worst at code 7 at every corner. The model reads long at codes 3 to 8. The ladder's
+   resistance is linear in the code within 1 to 3% at a low ``src`` level, but the transistor
+   delay is not: at ff_cold its steps average about 0.87 LSB below code 8 and 1.1 LSB above. A
+   netlist test on the schematic at ff_cold showed the cause. Without the group bridges the two
+   halves have nearly the same slope (0.93 and 0.95 LSB a step on average) and the 7 to 8 step is
+   1.84 LSB. With them the 7 to 8 step is evened, but the bridge across group 8 passes the fast
+   part of the edge's current straight to the lower groups, so the steps above code 8 grow (0.97
+   below against 1.16 above). The bridges trade the carry for a slope, and no resistance taken at
+   DC carries that. Four definitions of R(code) were tried, each on the extracted core at tt,
+   ss_cold, ff_cold and ff_hot (the fourth also at ss_hot), with t0 and k from codes 0 and 15:
+
+   #. ``src`` held at 0.05 to 0.4 of the supply for the ladder's operating points: 6.3 to 8.6%
+      at worst.
+   #. The ladder's small-signal impedance from an AC run with ``src`` at 0.3 of the supply, real
+      part or magnitude, 0 to 3 GHz: 11 to 13% at worst.
+   #. A charge-based resistance, the integral of ``src`` over the integral of its current after
+      a step on ``src``, for windows of 50 to 400 ps: 8% at worst.
+   #. ``src`` held at the levels that the pair runs see when the stage crosses half supply, at
+      codes 0 and 15, interpolated between them (the adopted bench): 7.56% at ff_cold.
+
+   A fifth direction was run on the schematic only and not adopted: a switched copy of group 8's
+   poly, tied on ``src`` while group 8 is inserted, in place of the bridges. At ff_cold it gave
+   1.06 and 0.93 LSB a step below and above code 8 and INL 0.54 LSB, but a 1.58 LSB step where
+   group 4 is inserted, and at ss_cold and tt the steps fell steadily from about 1.2 to 0.75 LSB
+   with the code. It was not carried to the layout. The row stays pending with its figures.
+
 Sequencer and gated rail
 ------------------------
 
@@ -252,6 +284,26 @@ Standby current of the wrong sign
    At the default charge tolerance the integration error on the trigger's coupled charge gave
    -0.033 nA on ``standby``. The deck sets ``chgtol=1e-18``, which gives +0.05 nA, close to the
    operating-point leakage.
+
+Synchroniser feeding six flops
+   Synthesis by Yosys re-encoded the state register as one-hot, and the first synchroniser stage
+   reached six flops. The state is Gray-coded and kept from re-encoding, and ``sleep`` and ``arm``
+   are decoded from it, so the stage reaches one flop. The settle count reloads while asleep,
+   because loading it on the way into WAKE put the stage on three flops at a SETTLE of 2.
+
+Zero-delay warnings in Verilator
+   Verilator stopped on ZERODLY for the model's and the testbench's computed delays. Every such
+   delay is positive, and ``--no-sched-zero-delay`` states that, so a zero delay would stop the
+   run rather than pass.
+
+Input budget on the clock tree
+   The flow's first run gave 0.85 ns of setup slack. The asynchronous inputs' 2 ns bound was
+   taken from the registers' mean clock arrival, which added the tree's 0.53 ns. They are now
+   timed from the clock's source, which gave 1.38 ns.
+
+Slow view at the hot end
+   The flow timed ss at 100 C, but at 1.60 V the cold view is slower (1.254 against 1.383 ns of
+   setup slack). The flow repairs and times both ends at 1.60 V and 1.95 V.
 
 Crossings
 ---------

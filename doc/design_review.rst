@@ -257,3 +257,76 @@ cases below are the reviewer's; the last column says what simulation then showed
      - ``out`` carries no estimated wire load inside the shaper, where 16 capacitor plates meet.
      - ``Cwire_out`` (5 fF) is kept in the shaper alone.
      - Reading.
+
+Review of the sequencer, its testbenches, the flow and the model
+----------------------------------------------------------------
+
+The sequencer, its testbench and reset test, the flow's script and constraints, the channel model,
+their figure readers and the ``channel`` testbench's reader were read by one reviewer who had the
+specification and the plan. The reviewer ran small Icarus, Verilator and OpenSTA runs of their own
+and the ``channel`` testbench at tt with mutant sequencers. The failing cases below are the
+reviewer's, and the last column names the run that now covers each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - serious
+     - Yosys re-encoded the state register as one-hot, so the first synchroniser stage fed six
+       flops. If it resolved late at the SLEEP to WAKE edge, the register could take 0000, a
+       state with no way out, and ``sleep`` stayed high with ``en`` high until reset. The
+       reviewer forced that split on the flow's routed netlist with the kit's cell models.
+     - The state is Gray-coded (SLEEP 00, WAKE 01, ARMED 11, DRAIN 10) and kept from
+       re-encoding, ``sleep`` and ``arm`` are decoded from it, and the settle count reloads
+       while asleep. The synchroniser now feeds one flop at SETTLE of 1, 2, 3 and 5.
+     - ``seq``: a synthesis of the RTL on sky130_fd_sc_hd that fails on any FSM recoding or on
+       more than one flop behind the synchroniser, and the testbench run on that netlist.
+   * - Q2
+     - minor
+     - Neither testbench saw the reset synchroniser. With ``reset_n`` tied to ``rst_n`` both
+       printed zero, because the testbench held ``en`` low around every reset release.
+     - Reset is released with ``en`` high at four phases, and the reference holds the outputs in
+       SLEEP for two clocks after the release. Without the synchroniser the testbench now
+       counts 20 failures.
+     - ``seq_bench`` on ``seq``.
+   * - Q3
+     - minor
+     - The testbench took any pulse amplitude above zero as in spec, so a model at 30 mVpp
+       passed.
+     - A pulse is in spec at 60 mVpp or more. With the model's amplitude at 55 mVpp the
+       testbench counts 124 failures.
+     - ``seq_bench`` on ``seq``.
+   * - Q4
+     - minor
+     - The model's parameter loader took ``r5`` for ``r5_ohm`` in Icarus and refused it in
+       Verilator.
+     - Each ladder name must match in whole. A short, repeated or missing name stops both
+       simulators.
+     - The tests of the model bench's files, and ``model`` at every corner.
+   * - Q5
+     - serious
+     - The ``channel`` reader took the armed triggers from ``arm`` itself and checked neither the
+       end of the burst nor the power-down. At tt a sequencer that armed one clock late and
+       fired a pulse in DRAIN read no pulse error, as did one that never slept (23.8 uA asleep
+       against 0.115 uA) and a record cut before ``en`` fell.
+     - CHANFIX_Q5
+     - CHANFIX_Q5_COVER
+   * - Q6
+     - minor
+     - The reader counted no pulses, so a second pulse 1 ns after each armed one read no error.
+     - CHANFIX_Q6
+     - CHANFIX_Q6_COVER
+   * - Q7
+     - minor
+     - The flow's slow view was ss_100C_1v60, but at 1.60 V the cold view is slower. Setup slack
+       was 1.383 ns hot against 1.254 ns at ss_n40C_1v60.
+     - The flow repairs and times four views, ss at 1.60 V and ff at 1.95 V, each at -40 C and
+       100 C, and its figures are the worst of the four. The kit has no view at 0 C, 70 C or
+       1.98 V.
+     - ``flow`` and the tests of its reader.
