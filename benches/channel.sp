@@ -50,8 +50,8 @@ Cpad out 0 0.3p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en arm trig out vdd#branch
+save clk rst_n en sleep arm trig out vdd#branch
 tran 2p 220n 0 2p
-wrdata channel.txt v(en) v(arm) v(trig) v(out) i(Vdd)
+wrdata channel.txt v(clk) v(rst_n) v(en) v(sleep) v(arm) v(trig) v(out) i(Vdd)
 .endc
 .end

@@ -5,21 +5,71 @@ import sys
 import numpy as np
 
 from . import measure
-from .record import RecordError, read_columns, resample, rising_edges
+from .record import RecordError, falling_edges, read_columns, resample, rising_edges
+
+COLUMNS = ["v(clk)", "v(rst_n)", "v(en)", "v(sleep)", "v(trig)", "v(out)", "i(vdd)"]
 
 MIN_VPP = 60e-3
 # half an LSB at the smallest full scale that the delay rows allow (150 ps over 15 steps)
 DELAY_TOLERANCE = 5e-12
-ARMED_SPAN = 3e-9
+PULSE_SPAN = 0.5e-9
 WINDOW = 1e-9
 WINDOW_STEP = 0.1e-9
 QUIET_VPP = 30e-3
 SETTLE_GUARD = 2e-9
 SKIPPED_PULSES = 2
+MIN_ARMED = 8
+TAIL = 60e-9
+SAMPLE_CLEARANCE = 0.2e-9
+TRIGGER_CLEARANCE = 1e-9
+# the sequencer's output path to the header: d_cosim delay, bridge edge and kit buffer
+SLEEP_ALLOWANCE = 1e-9
+ASLEEP_LEVEL = 0.98
 
 
-def quiet_violations(time, out, armed_edges, start, stop):
-    """Separate runs of 1 ns windows outside the armed pulses with more than 30 mV peak-to-peak."""
+def sequence(enable, reset):
+    """sleep and arm after each clock edge, given en and rst_n as sampled at the edges.
+
+    This is the sequencer's state table with a settle count of one clock. Reset releases the
+    state register on the second edge that samples rst_n high, and en reaches the state register
+    one edge after the synchroniser samples it.
+    """
+    sleep = np.ones(len(enable), dtype=bool)
+    arm = np.zeros(len(enable), dtype=bool)
+    released = [False, False]
+    enable_synchronised = False
+    state = "sleep"
+    for index, (enable_now, reset_now) in enumerate(zip(enable, reset)):
+        if not (reset_now and released[1]):
+            state = "sleep"
+        elif state == "sleep":
+            state = "wake" if enable_synchronised else "sleep"
+        elif state == "wake":
+            state = "armed"
+        elif state == "armed":
+            state = "armed" if enable_synchronised else "drain"
+        else:
+            state = "sleep"
+        released = [bool(reset_now), bool(reset_now) and released[0]]
+        enable_synchronised = bool(enable_now)
+        sleep[index] = state == "sleep"
+        arm[index] = state == "armed"
+    return sleep, arm
+
+
+def pulse_centre(grid, pulse):
+    """Energy centroid within 0.5 ns of the largest sample.
+
+    The centroid is taken near the peak because a second pulse or a glitch elsewhere in the
+    record would pull a centroid of the whole record away from the pulse.
+    """
+    peak = grid[np.argmax(np.abs(pulse))]
+    near = np.abs(grid - peak) <= PULSE_SPAN
+    return measure.centre(grid[near], pulse[near])
+
+
+def quiet_violations(time, out, spans, start, stop):
+    """Separate runs of 1 ns windows outside the pulse spans with more than 30 mV peak-to-peak."""
     block = int(round(WINDOW_STEP / measure.STEP))
     per_window = int(round(WINDOW / WINDOW_STEP))
     blocks = int((stop - start) / WINDOW_STEP)
@@ -32,7 +82,7 @@ def quiet_violations(time, out, armed_edges, start, stop):
     for first in range(blocks - per_window + 1):
         left = start + first * WINDOW_STEP
         right = left + WINDOW
-        if any(left < edge + ARMED_SPAN and right > edge for edge in armed_edges):
+        if any(left < end and right > begin for begin, end in spans):
             inside_run = False
             continue
         span = slice(first, first + per_window)
@@ -43,17 +93,63 @@ def quiet_violations(time, out, armed_edges, start, stop):
     return events
 
 
-def analyse(time, enable, arm, trigger, out, current, vdd):
-    threshold = 0.5 * vdd
-    enable_edges = rising_edges(time, enable, threshold)
-    if enable_edges.size == 0:
+def check_clearance(events, clock_edges, margin, name):
+    for event in events:
+        if np.min(np.abs(clock_edges - event)) < margin:
+            raise RecordError(f"{name} at {event * 1e9:.3f} ns is too close to a clock edge "
+                              "to tell which edge samples it")
+
+
+def armed_triggers(time, clock, reset, enable, trigger, threshold):
+    """Triggers that the state table arms, and the clock edge at which sleep returns."""
+    clock_edges = rising_edges(time, clock, threshold)
+    if clock_edges.size < 2:
+        raise RecordError("the clock has fewer than two rising edges")
+    if np.interp(clock_edges[0], time, reset) >= threshold:
+        raise RecordError("rst_n is not asserted at the first clock edge")
+
+    rises = rising_edges(time, enable, threshold)
+    if rises.size == 0:
         raise RecordError("enable never rises")
-    enable_time = enable_edges[0]
+    falls = falling_edges(time, enable, threshold)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise RecordError("enable never falls, so the burst has no end in the record")
+    if time[-1] < falls[0] + TAIL:
+        raise RecordError(f"record ends at {time[-1] * 1e9:.3f} ns, before enable's fall "
+                          f"plus {TAIL * 1e9:.0f} ns")
+    check_clearance(np.concatenate([rises, falls]), clock_edges, SAMPLE_CLEARANCE, "enable")
+
+    sleep_plan, arm_plan = sequence(np.interp(clock_edges, time, enable) >= threshold,
+                                    np.interp(clock_edges, time, reset) >= threshold)
+    if not arm_plan.any():
+        raise RecordError("the state table arms no trigger in the record")
+    last_armed = np.nonzero(arm_plan)[0][-1]
+    asleep = np.nonzero(sleep_plan[last_armed:])[0]
+    if asleep.size == 0:
+        raise RecordError("the state table does not reach sleep in the record")
 
     edges = rising_edges(time, trigger, threshold)
-    armed = [edge for edge in edges if np.interp(edge, time, arm) > threshold]
-    if len(armed) < SKIPPED_PULSES + 2:
-        raise RecordError(f"only {len(armed)} armed triggers in the record")
+    edges = edges[(edges > clock_edges[0]) & (edges + measure.RECORD <= time[-1])]
+    check_clearance(edges, clock_edges, TRIGGER_CLEARANCE, "a trigger")
+    before = np.searchsorted(clock_edges, edges) - 1
+    armed = edges[arm_plan[before]]
+    return rises[0], falls[0], armed, clock_edges[last_armed + asleep[0]]
+
+
+def asleep(time, sleep, start, vdd):
+    """True when sleep holds the header off from start to the end of the record."""
+    held = sleep[time >= start]
+    return held.size > 0 and float(held.min()) >= ASLEEP_LEVEL * vdd
+
+
+def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
+    threshold = 0.5 * vdd
+    enable_time, enable_fall, armed, sleep_edge = armed_triggers(
+        time, clock, reset, enable, trigger, threshold)
+    if len(armed) < MIN_ARMED:
+        raise RecordError(f"only {len(armed)} armed triggers in the record, "
+                          f"at least {MIN_ARMED} are needed")
 
     pulses = []
     for edge in armed:
@@ -65,14 +161,19 @@ def analyse(time, enable, arm, trigger, out, current, vdd):
 
     missed = 0
     first_good = None
+    spans = []
     for grid, pulse in pulses:
         good = (measure.vpp(pulse) >= MIN_VPP
                 and abs(measure.lag(pulse, reference)) <= DELAY_TOLERANCE)
+        if np.any(pulse):
+            middle = pulse_centre(grid, pulse)
+            spans.append((middle - PULSE_SPAN, middle + PULSE_SPAN))
         if good and first_good is None:
             first_good = measure.centre(grid, pulse)
         missed += not good
 
-    loud = quiet_violations(time, out, armed, time[0] + SETTLE_GUARD, time[-1])
+    loud = quiet_violations(time, out, spans, time[0] + SETTLE_GUARD, time[-1])
+    awake = not asleep(time, sleep, sleep_edge + SLEEP_ALLOWANCE, vdd)
 
     start, stop = armed[SKIPPED_PULSES], armed[-1]
     grid, supply = resample(time, current, start, stop, measure.STEP)
@@ -82,7 +183,8 @@ def analyse(time, enable, arm, trigger, out, current, vdd):
         "armed_triggers": len(armed),
         "missed_pulses": missed,
         "loud_windows": loud,
-        "pulse_errors": missed + loud,
+        "sleep_errors": int(awake),
+        "pulse_errors": missed + loud + int(awake),
         "power_mw": power * 1e3,
     }
     if first_good is not None:
@@ -99,7 +201,7 @@ def main(argv):
         print("channel: no supply voltage (SIGNOFF_VDD or a second argument)", file=sys.stderr)
         return 1
     try:
-        columns = read_columns(path, ["v(en)", "v(arm)", "v(trig)", "v(out)", "i(vdd)"])
+        columns = read_columns(path, COLUMNS)
         figures = analyse(*columns, vdd)
     except RecordError as error:
         print(f"channel: {error}", file=sys.stderr)

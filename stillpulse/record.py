@@ -65,6 +65,11 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, value, threshold):
+    """Times where value crosses threshold going down, interpolated."""
+    return rising_edges(time, -value, -threshold)
+
+
 def report(bench, record, analyse, argv):
     """Run analyse on the trigger and output columns of a record and print its figures.
 

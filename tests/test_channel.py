@@ -18,31 +18,78 @@ def ramp(time, at, edge=100e-12):
     return VDD * np.clip((time - at) / edge + 0.5, 0, 1)
 
 
-def bench_record(shifts=None, amplitudes=None, glitches=(), current=0.5e-3, stop=210e-9):
-    """en rises at 10.5 ns, arm is high from 40 to 140 ns, triggers rise 5 ns after each clock edge."""
+def bench_record(shifts=None, amplitudes=None, glitches=(), current=0.5e-3, stop=210e-9,
+                 enable=(10.5e-9, 120.5e-9), arm=(40.1e-9, 140.1e-9),
+                 sleep=(30.1e-9, 150.1e-9), echo=None):
+    """Clock edges at 0.05 ns and every 10 ns after, rst_n released at 2 ns, a trigger 5 ns
+    after each clock edge, and a pulse 1.5 ns after each trigger that arm covers."""
     time = np.arange(0, stop, STEP)
-    enable = ramp(time, 10.5e-9) - ramp(time, 120.5e-9)
-    arm = ramp(time, 40.1e-9) - ramp(time, 140.1e-9)
+    clock = np.zeros_like(time)
+    for rise in np.arange(0.05e-9, stop, 10e-9):
+        clock += ramp(time, rise) - ramp(time, rise + 5e-9)
+    reset = ramp(time, 2.05e-9)
+
+    rise, fall = enable
+    level = ramp(time, rise) - (ramp(time, fall) if fall else 0)
+    falls, rises = sleep
+    asleep = VDD - ramp(time, falls) + (ramp(time, rises) if rises else 0)
+
     trigger = np.zeros_like(time)
     out = np.zeros_like(time)
     armed = 0
     for rise in np.arange(5e-9, stop - 10e-9, 10e-9):
         trigger += ramp(time, rise) - ramp(time, rise + 6e-9)
-        if 40.1e-9 < rise < 140.1e-9:
+        if arm[0] < rise < arm[1]:
             shift = (shifts or {}).get(armed, 0.0)
             amplitude = (amplitudes or {}).get(armed, 0.05)
             out += gaussian_fifth(time - rise - LATENCY - shift, SIGMA, amplitude)
+            if echo:
+                out += gaussian_fifth(time - rise - LATENCY - shift - echo, SIGMA, amplitude)
             armed += 1
     for at, height in glitches:
         out += height * np.exp(-((time - at) / 100e-12) ** 2)
     supply = np.full_like(time, -current)
-    return time, enable, arm, trigger, out, supply
+    return time, clock, reset, level, asleep, trigger, out, supply
+
+
+def burst(enable, reset=None):
+    enable = np.array(enable, dtype=bool)
+    reset = np.ones_like(enable) if reset is None else np.array(reset, dtype=bool)
+    return channel.sequence(enable, reset)
+
+
+def test_state_table_through_a_burst():
+    # en sampled high at edges 2 to 12, rst_n low at edge 0 only, as in the testbench
+    enable = [index in range(2, 13) for index in range(18)]
+    reset = [index > 0 for index in range(18)]
+    sleep, arm = burst(enable, reset)
+    assert list(np.nonzero(~sleep)[0]) == list(range(3, 15))
+    assert list(np.nonzero(arm)[0]) == list(range(4, 14))
+
+
+def test_state_table_waits_for_reset_release():
+    enable = [True] * 8
+    sleep, arm = burst(enable, [False, False, False, True, True, True, True, True])
+    assert list(np.nonzero(~sleep)[0]) == [5, 6, 7]
+    assert list(np.nonzero(arm)[0]) == [6, 7]
+
+
+def test_state_table_with_one_enabled_sample():
+    sleep, arm = burst([False, False, True, False, False, False, False, False])
+    assert list(np.nonzero(~sleep)[0]) == [3, 4, 5]
+    assert list(np.nonzero(arm)[0]) == [4]
+
+
+def test_state_table_stays_asleep_without_enable():
+    sleep, arm = burst([False] * 8)
+    assert sleep.all() and not arm.any()
 
 
 def test_clean_burst():
     figures = channel.analyse(*bench_record(), VDD)
     assert figures["armed_triggers"] == 10
     assert figures["pulse_errors"] == 0
+    assert figures["sleep_errors"] == 0
     assert figures["wake_ns"] == pytest.approx((45e-9 + LATENCY - 10.5e-9) * 1e9, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.9, rel=1e-6)
 
@@ -70,7 +117,7 @@ def test_small_pulse_is_an_error(weak):
     assert figures["missed_pulses"] == 1
 
 
-@pytest.mark.parametrize("at", [36e-9, 150e-9, 195.5e-9])
+@pytest.mark.parametrize("at", [36e-9, 47.6e-9, 150e-9, 195.5e-9])
 def test_glitch_outside_the_armed_pulses(at):
     figures = channel.analyse(*bench_record(glitches=[(at, 0.04)]), VDD)
     assert figures["loud_windows"] == 1
@@ -87,23 +134,116 @@ def test_two_glitches_count_twice():
     assert figures["loud_windows"] == 2
 
 
+@pytest.mark.parametrize("echo", [1e-9, 2e-9])
+def test_second_pulse_after_each_armed_one(echo):
+    figures = channel.analyse(*bench_record(echo=echo), VDD)
+    assert figures["missed_pulses"] == 0
+    assert figures["loud_windows"] == 10
+    assert figures["pulse_errors"] == 10
+
+
+def test_late_arm_held_through_drain():
+    figures = channel.analyse(*bench_record(arm=(50.1e-9, 150.1e-9)), VDD)
+    assert figures["armed_triggers"] == 10
+    assert figures["missed_pulses"] == 1
+    assert figures["loud_windows"] == 1
+    assert figures["pulse_errors"] == 2
+    assert figures["wake_ns"] == pytest.approx((55e-9 + LATENCY - 10.5e-9) * 1e9, abs=0.01)
+
+
+def test_early_disarm_misses_the_last_pulses():
+    with pytest.raises(RecordError, match="reference"):
+        channel.analyse(*bench_record(arm=(40.1e-9, 120.1e-9)), VDD)
+
+
+def test_channel_that_never_sleeps():
+    figures = channel.analyse(*bench_record(sleep=(30.1e-9, None)), VDD)
+    assert figures["sleep_errors"] == 1
+    assert figures["pulse_errors"] == 1
+
+
+def test_sleep_one_clock_late():
+    figures = channel.analyse(*bench_record(sleep=(30.1e-9, 160.1e-9)), VDD)
+    assert figures["pulse_errors"] == 1
+
+
+def test_sleep_that_wakes_again():
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
+    sleep = sleep - ramp(time, 190e-9) + ramp(time, 195e-9)
+    figures = channel.analyse(time, clock, reset, enable, sleep, trigger, out, supply, VDD)
+    assert figures["sleep_errors"] == 1
+
+
+def test_sleep_short_of_the_rail():
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
+    sleep = np.minimum(sleep, 0.95 * VDD)
+    figures = channel.analyse(time, clock, reset, enable, sleep, trigger, out, supply, VDD)
+    assert figures["sleep_errors"] == 1
+
+
+@pytest.mark.parametrize("stop", [94e-9, 170e-9])
+def test_record_cut_short_fails(stop):
+    with pytest.raises(RecordError, match="enable"):
+        channel.analyse(*bench_record(stop=stop), VDD)
+
+
+def test_record_just_long_enough():
+    figures = channel.analyse(*bench_record(stop=181e-9), VDD)
+    assert figures["pulse_errors"] == 0
+
+
+def test_seven_armed_triggers_fail():
+    record = bench_record(enable=(10.5e-9, 90.5e-9), arm=(40.1e-9, 110.1e-9),
+                          sleep=(30.1e-9, 120.1e-9))
+    with pytest.raises(RecordError, match="only 7 armed"):
+        channel.analyse(*record, VDD)
+
+
+def test_eight_armed_triggers_pass():
+    record = bench_record(enable=(10.5e-9, 100.5e-9), arm=(40.1e-9, 120.1e-9),
+                          sleep=(30.1e-9, 130.1e-9))
+    figures = channel.analyse(*record, VDD)
+    assert figures["armed_triggers"] == 8
+    assert figures["pulse_errors"] == 0
+
+
 def test_enable_that_never_rises_fails():
-    time, enable, arm, trigger, out, supply = bench_record()
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
     with pytest.raises(RecordError):
-        channel.analyse(time, enable * 0, arm, trigger, out, supply, VDD)
+        channel.analyse(time, clock, reset, enable * 0, sleep, trigger, out, supply, VDD)
 
 
-def test_no_armed_trigger_fails():
-    time, enable, arm, trigger, out, supply = bench_record()
-    with pytest.raises(RecordError):
-        channel.analyse(time, enable, arm * 0, trigger, out, supply, VDD)
+def test_enable_that_never_falls_fails():
+    with pytest.raises(RecordError, match="never falls"):
+        channel.analyse(*bench_record(enable=(10.5e-9, None)), VDD)
+
+
+def test_enable_beside_a_clock_edge_fails():
+    with pytest.raises(RecordError, match="clock edge"):
+        channel.analyse(*bench_record(enable=(10.1e-9, 120.5e-9)), VDD)
+
+
+def test_reset_never_asserted_fails():
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
+    with pytest.raises(RecordError, match="rst_n"):
+        channel.analyse(time, clock, reset * 0 + VDD, enable, sleep, trigger, out, supply, VDD)
+
+
+def test_record_without_a_clock_fails():
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
+    with pytest.raises(RecordError, match="clock"):
+        channel.analyse(time, clock * 0, reset, enable, sleep, trigger, out, supply, VDD)
+
+
+def columns(record):
+    time, clock, reset, enable, sleep, trigger, out, supply = record
+    return time, {"v(clk)": clock, "v(rst_n)": reset, "v(en)": enable, "v(sleep)": sleep,
+                  "v(trig)": trigger, "v(out)": out, "i(Vdd)": supply}
 
 
 def test_command_on_a_file(tmp_path, capsys):
-    time, enable, arm, trigger, out, supply = bench_record()
     path = tmp_path / "channel.txt"
-    write_wrdata(path, time, {"v(en)": enable, "v(arm)": arm, "v(trig)": trigger, "v(out)": out,
-                              "i(Vdd)": supply})
+    write_wrdata(path, *columns(bench_record()))
     assert channel.main(["channel", str(path), str(VDD)]) == 0
     printed = capsys.readouterr().out
     assert "pulse_errors = 0" in printed
@@ -111,14 +251,15 @@ def test_command_on_a_file(tmp_path, capsys):
 
 
 def test_command_without_a_pulse_fails(tmp_path, capsys):
-    time, enable, arm, trigger, out, supply = bench_record()
+    time, record = columns(bench_record())
+    record["v(out)"] = record["v(out)"] * 0
     path = tmp_path / "channel.txt"
-    write_wrdata(path, time, {"v(en)": enable, "v(arm)": arm, "v(trig)": trigger, "v(out)": out * 0,
-                              "i(Vdd)": supply})
+    write_wrdata(path, time, record)
     assert channel.main(["channel", str(path), str(VDD)]) == 1
 
 
-@pytest.mark.parametrize("case", ["missing.txt", "garbled_sweep.txt", "empty.txt"])
+@pytest.mark.parametrize("case", ["missing.txt", "garbled_sweep.txt", "empty.txt",
+                                  "channel_without_sleep.txt"])
 def test_command_fails_on_a_bad_file(case, capsys):
     assert channel.main(["channel", str(CASES / case), str(VDD)]) == 1
     assert "channel:" in capsys.readouterr().err
