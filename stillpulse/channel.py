@@ -24,6 +24,8 @@ SAMPLE_CLEARANCE = 0.2e-9
 TRIGGER_CLEARANCE = 1e-9
 # the sequencer's output path to the header: d_cosim delay, bridge edge and kit buffer
 SLEEP_ALLOWANCE = 1e-9
+# The header's leakage grows about tenfold for each 90 mV that its gate sits under the rail,
+# so sleep must come within 2% of it.
 ASLEEP_LEVEL = 0.98
 
 
@@ -100,8 +102,8 @@ def check_clearance(events, clock_edges, margin, name):
                               "to tell which edge samples it")
 
 
-def armed_triggers(time, clock, reset, enable, trigger, threshold):
-    """Triggers that the state table arms, and the clock edge at which sleep returns."""
+def plan(time, clock, reset, enable, threshold):
+    """en's rise, the clock edges, and sleep and arm after each edge by the state table."""
     clock_edges = rising_edges(time, clock, threshold)
     if clock_edges.size < 2:
         raise RecordError("the clock has fewer than two rising edges")
@@ -120,33 +122,42 @@ def armed_triggers(time, clock, reset, enable, trigger, threshold):
                           f"plus {TAIL * 1e9:.0f} ns")
     check_clearance(np.concatenate([rises, falls]), clock_edges, SAMPLE_CLEARANCE, "enable")
 
-    sleep_plan, arm_plan = sequence(np.interp(clock_edges, time, enable) >= threshold,
-                                    np.interp(clock_edges, time, reset) >= threshold)
-    if not arm_plan.any():
-        raise RecordError("the state table arms no trigger in the record")
-    last_armed = np.nonzero(arm_plan)[0][-1]
-    asleep = np.nonzero(sleep_plan[last_armed:])[0]
-    if asleep.size == 0:
-        raise RecordError("the state table does not reach sleep in the record")
+    sleep, arm = sequence(np.interp(clock_edges, time, enable) >= threshold,
+                          np.interp(clock_edges, time, reset) >= threshold)
+    return rises[0], clock_edges, sleep, arm
 
+
+def armed_triggers(time, trigger, clock_edges, arm, threshold):
     edges = rising_edges(time, trigger, threshold)
     edges = edges[(edges > clock_edges[0]) & (edges + measure.RECORD <= time[-1])]
     check_clearance(edges, clock_edges, TRIGGER_CLEARANCE, "a trigger")
-    before = np.searchsorted(clock_edges, edges) - 1
-    armed = edges[arm_plan[before]]
-    return rises[0], falls[0], armed, clock_edges[last_armed + asleep[0]]
+    return edges[arm[np.searchsorted(clock_edges, edges) - 1]]
 
 
-def asleep(time, sleep, start, vdd):
-    """True when sleep holds the header off from start to the end of the record."""
-    held = sleep[time >= start]
-    return held.size > 0 and float(held.min()) >= ASLEEP_LEVEL * vdd
+def sleep_errors(time, sleep, clock_edges, planned, vdd):
+    """Clock periods in which sleep is off the level that the state table gives.
+
+    Each period is judged from 1 ns after its edge to the next edge, and the last one to the end
+    of the record.
+    """
+    errors = 0
+    ends = np.append(clock_edges[1:], time[-1])
+    for edge, end, asleep in zip(clock_edges, ends, planned):
+        held = sleep[(time >= edge + SLEEP_ALLOWANCE) & (time <= end)]
+        if held.size == 0:
+            continue
+        if asleep:
+            errors += bool(held.min() < ASLEEP_LEVEL * vdd)
+        else:
+            errors += bool(held.max() > (1 - ASLEEP_LEVEL) * vdd)
+    return errors
 
 
 def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
     threshold = 0.5 * vdd
-    enable_time, enable_fall, armed, sleep_edge = armed_triggers(
-        time, clock, reset, enable, trigger, threshold)
+    enable_time, clock_edges, planned_sleep, planned_arm = plan(
+        time, clock, reset, enable, threshold)
+    armed = armed_triggers(time, trigger, clock_edges, planned_arm, threshold)
     if len(armed) < MIN_ARMED:
         raise RecordError(f"only {len(armed)} armed triggers in the record, "
                           f"at least {MIN_ARMED} are needed")
@@ -155,9 +166,11 @@ def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
     for edge in armed:
         grid, pulse = resample(time, out, edge, edge + measure.RECORD, measure.STEP)
         pulses.append((grid, pulse))
-    reference = pulses[-1][1]
-    if measure.vpp(reference) < MIN_VPP:
-        raise RecordError("the last armed pulse, the settled reference, is out of spec")
+    # the last full-size pulse is the settled reference
+    large = [pulse for _, pulse in pulses if measure.vpp(pulse) >= MIN_VPP]
+    if not large:
+        raise RecordError(f"no armed pulse reaches {MIN_VPP * 1e3:.0f} mVpp")
+    reference = large[-1]
 
     missed = 0
     first_good = None
@@ -173,7 +186,7 @@ def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
         missed += not good
 
     loud = quiet_violations(time, out, spans, time[0] + SETTLE_GUARD, time[-1])
-    awake = not asleep(time, sleep, sleep_edge + SLEEP_ALLOWANCE, vdd)
+    misplaced = sleep_errors(time, sleep, clock_edges, planned_sleep, vdd)
 
     start, stop = armed[SKIPPED_PULSES], armed[-1]
     grid, supply = resample(time, current, start, stop, measure.STEP)
@@ -183,8 +196,8 @@ def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
         "armed_triggers": len(armed),
         "missed_pulses": missed,
         "loud_windows": loud,
-        "sleep_errors": int(awake),
-        "pulse_errors": missed + loud + int(awake),
+        "sleep_errors": misplaced,
+        "pulse_errors": missed + loud + misplaced,
         "power_mw": power * 1e3,
     }
     if first_good is not None:

@@ -152,24 +152,33 @@ def test_late_arm_held_through_drain():
 
 
 def test_early_disarm_misses_the_last_pulses():
-    with pytest.raises(RecordError, match="reference"):
-        channel.analyse(*bench_record(arm=(40.1e-9, 120.1e-9)), VDD)
+    figures = channel.analyse(*bench_record(arm=(40.1e-9, 120.1e-9)), VDD)
+    assert figures["missed_pulses"] == 2
+    assert figures["pulse_errors"] == 2
+
+
+def test_no_full_size_pulse_fails():
+    with pytest.raises(RecordError, match="mVpp"):
+        channel.analyse(*bench_record(amplitudes={index: 0.02 for index in range(10)}), VDD)
 
 
 def test_channel_that_never_sleeps():
     figures = channel.analyse(*bench_record(sleep=(30.1e-9, None)), VDD)
+    assert figures["sleep_errors"] == 6
+    assert figures["pulse_errors"] == 6
+
+
+@pytest.mark.parametrize("sleep", [(20.1e-9, 150.1e-9), (40.1e-9, 150.1e-9),
+                                   (30.1e-9, 140.1e-9), (30.1e-9, 160.1e-9)])
+def test_sleep_one_clock_off(sleep):
+    figures = channel.analyse(*bench_record(sleep=sleep), VDD)
     assert figures["sleep_errors"] == 1
-    assert figures["pulse_errors"] == 1
-
-
-def test_sleep_one_clock_late():
-    figures = channel.analyse(*bench_record(sleep=(30.1e-9, 160.1e-9)), VDD)
     assert figures["pulse_errors"] == 1
 
 
 def test_sleep_that_wakes_again():
     time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
-    sleep = sleep - ramp(time, 190e-9) + ramp(time, 195e-9)
+    sleep = sleep - ramp(time, 192e-9) + ramp(time, 197e-9)
     figures = channel.analyse(time, clock, reset, enable, sleep, trigger, out, supply, VDD)
     assert figures["sleep_errors"] == 1
 
@@ -178,7 +187,14 @@ def test_sleep_short_of_the_rail():
     time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
     sleep = np.minimum(sleep, 0.95 * VDD)
     figures = channel.analyse(time, clock, reset, enable, sleep, trigger, out, supply, VDD)
-    assert figures["sleep_errors"] == 1
+    assert figures["sleep_errors"] == 9
+
+
+def test_sleep_short_of_ground():
+    time, clock, reset, enable, sleep, trigger, out, supply = bench_record()
+    sleep = np.maximum(sleep, 0.05 * VDD)
+    figures = channel.analyse(time, clock, reset, enable, sleep, trigger, out, supply, VDD)
+    assert figures["sleep_errors"] == 12
 
 
 @pytest.mark.parametrize("stop", [94e-9, 170e-9])
