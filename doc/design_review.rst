@@ -315,13 +315,19 @@ reviewer's, and the last column names the run that now covers each fix.
        end of the burst nor the power-down. At tt a sequencer that armed one clock late and
        fired a pulse in DRAIN read no pulse error, as did one that never slept (23.8 uA asleep
        against 0.115 uA) and a record cut before ``en`` fell.
-     - CHANFIX_Q5
-     - CHANFIX_Q5_COVER
+     - The reader derives the armed triggers from ``en``, ``rst_n`` and the clock by the state
+       table, and requires a pulse on exactly those. The record must reach 60 ns after ``en``
+       falls and hold at least 8 armed triggers, and ``sleep`` at the header must sit within 2%
+       of the table's level in every clock period from 1 ns after its edge. The three mutants
+       now read 2, 7 and 15 pulse errors.
+     - ``function`` and ``function_typical`` on ``channel``, and the tests of its reader.
    * - Q6
      - minor
      - The reader counted no pulses, so a second pulse 1 ns after each armed one read no error.
-     - CHANFIX_Q6
-     - CHANFIX_Q6_COVER
+     - Only 0.5 ns either side of each armed pulse's energy centroid is excused from the quiet
+       check, so a second pulse is counted. Beside the real pulses the worst 1 ns window holds
+       at most 0.23 mV at every corner and crossing.
+     - ``function`` on ``channel``, and the tests of its reader.
    * - Q7
      - minor
      - The flow's slow view was ss_100C_1v60, but at 1.60 V the cold view is slower. Setup slack
