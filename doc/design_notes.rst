@@ -123,7 +123,9 @@ INL at fast transistors with slow passives
    and 0 gave 1.23 and 1.27 LSB, so the drawn capacitance is not the main cause. At fast
    transistors with slow passives the delay grows faster than the ladder resistance, and the
    steps below code 8 average 11.0 ps against 15.0 ps above. The row stays pending with that
-   figure, and the next attempt has to address the curvature of the degenerated first stage.
+   figure. The later runs for the model (under Model) point at the group bridges rather than the
+   first stage: a chain of plain units is linear within 0.14 LSB at ff_cold, and the bridges
+   steepen every step above code 8.
 
 Attempts at steps that rest on no balance
    Three structures were tried on the schematic with 1.5 fF on every internal node and 3 fF on

@@ -21,7 +21,7 @@ SOURCES = {
 # benches with no corners, whose rows sit at tt in the run's values
 NO_CORNERS = {
     "seq": "no corners",
-    "flow": "the flow's own slow and fast views",
+    "flow": "worst of four kit views",
 }
 
 HEADINGS = ["Row", "Figure", "Limit", "Worst", "Where", "Status", "Source"]

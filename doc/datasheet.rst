@@ -1,0 +1,444 @@
+stillpulse datasheet
+====================
+
+stillpulse is one channel of an impulse-radio UWB timed-array transmitter in SKY130. A trigger
+edge is squared, delayed by a 4-bit code in near-equal steps and turned into one
+fifth-derivative Gaussian pulse at a 50 ohm antenna port behind a 0.3 pF pad. The delay is set
+by a switched res_high_po ladder in the source of the first pull-down of an inverter pair. The
+pulse is summed at the port from unit MIM capacitors, each driven rail to rail from one tap of a
+delay chain. A synchronous sequencer powers the channel up for a burst of triggers and down after
+it, so the channel draws only leakage between bursts.
+
+.. figure:: core.png
+   :width: 90%
+
+   The drawn core: the delay pair (left) and the common-centroid ladder (right), from
+   ``make picture``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V. The channel's blocks run from ``vddv``, an internal rail gated by the header.
+   * - ``trig``
+     - input
+     - trigger; each rising edge fires one pulse while the channel is armed
+   * - ``d3`` to ``d0``
+     - input
+     - delay code, static CMOS levels, code 0 is the shortest delay
+   * - ``sleep``
+     - input
+     - high turns the header off and holds the channel in standby
+   * - ``arm``
+     - input
+     - high lets a trigger fire; low holds the one-shot and the output drivers idle
+   * - ``out``
+     - output
+     - pulse into the 50 ohm port and its 0.3 pF pad
+
+The sequencer has the pins below. Its ``sleep`` and ``arm`` reach the channel through
+sky130_fd_sc_hd__buf_2 buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - 100 MHz clock
+   * - ``rst_n``
+     - input
+     - reset, asserted low asynchronously and released on the second clock edge after it rises
+   * - ``en``
+     - input
+     - burst enable, asynchronous to ``clk``
+   * - ``sleep``, ``arm``
+     - output
+     - registered, change just after rising clock edges
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply ``vdd``
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 70 C
+   * - clock
+     - 100 MHz, 100 ps edges, from 50 ohm
+   * - trigger
+     - rises 5 ns after each rising clock edge and falls 2.5 ns later, 100 ps edges, from 50 ohm
+   * - load on ``out``
+     - 50 ohm in parallel with 0.3 pF
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C), ff_cold
+(1.98 V, 0 C) and ff_hot (1.98 V, 70 C). The slow corners take the kit's high resistor and
+capacitor models and the fast corners the low ones.
+
+Sequencer
+---------
+
+The sequencer passes ``en`` through one synchronising flop into a Gray-coded state register, and
+``sleep`` and ``arm`` are decoded from that register. The synchroniser's first stage therefore
+reaches one flop, and one state bit changes at each transition, so neither output glitches.
+SETTLE is 1 clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - ``sleep``
+     - ``arm``
+     - Leaves when
+   * - SLEEP
+     - 00
+     - 1
+     - 0
+     - ``en`` is seen high
+   * - WAKE
+     - 01
+     - 0
+     - 0
+     - SETTLE clocks have passed
+   * - ARMED
+     - 11
+     - 0
+     - 1
+     - ``en`` is seen low
+   * - DRAIN
+     - 10
+     - 0
+     - 0
+     - one clock later, so that a pulse in flight ends
+
+Reset is asserted asynchronously and released on the second clock edge after ``rst_n`` rises,
+and it forces SLEEP with both outputs known. With ``en`` rising 0.5 ns after a clock edge, the
+slowest phase, ``sleep`` falls 19.5 ns later, ``arm`` rises one clock after that, and the first
+armed trigger follows 5 ns later. The header brings ``vddv`` within 2% of the supply before
+``arm`` rises, so the first armed trigger gives an in-spec pulse. After ``en`` is seen low,
+``arm`` falls on the next edge and ``sleep`` rises one clock later.
+
+.. figure:: wake.png
+   :width: 90%
+
+   Wake-up of a burst at tt: ``en``, ``arm`` and the port.
+
+Characteristics
+---------------
+
+Every row of the specification is listed below with its worst figure over the five corners (or
+over the 30 fixed-seed mismatch samples at tt), the corner where it falls, and its source. The
+ladder and the delay pair are simulated from their extracted layouts. The squarer, one-shot, tap
+chain, shaper and header are simulated from their schematics, with estimated wire loads on their
+nets and on the nets between blocks, until the whole channel is drawn. Every figure of the
+table comes from one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and
+no figure of it comes from the model alone. The table is written by
+``python3 -m stillpulse.datasheet`` from that run's values.
+
+.. include:: figures.rst
+
+One binding row is missed: the model's agreement with the transistors (7.56% of full scale at
+ff_cold against 5%), described under Model below. The stretch row on DNL is missed by 0.009 LSB
+at ff_cold, and the stretch row on amplitude is met. The mismatch rows take 30 fixed seeds at tt.
+The sequencer's rows come from its testbench (no corners) and from the flow, whose slacks are the
+worst over the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C and 100 C, with a
+5% derate.
+
+The figures at each corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - full scale (ps)
+     - 188.9
+     - 291.5
+     - 240.7
+     - 162.1
+     - 154.9
+   * - DNL (LSB)
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.26
+     - 0.25
+   * - INL (LSB)
+     - 0.36
+     - 0.39
+     - 0.39
+     - 0.86
+     - 0.77
+   * - amplitude, worst code (mVpp)
+     - 228.8
+     - 178.2
+     - 180.8
+     - 257.5
+     - 241.7
+   * - -10 dB bandwidth (GHz)
+     - 4.47
+     - 3.13
+     - 3.27
+     - 5.65
+     - 5.62
+   * - content below 1 GHz under the peak (dB)
+     - 42.7
+     - 34.0
+     - 41.0
+     - 42.1
+     - 39.1
+   * - enable to first in-spec pulse (ns)
+     - 35.3
+     - 35.7
+     - 35.7
+     - 35.2
+     - 35.2
+   * - pulse errors in a burst
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - average power, code 8 (mW)
+     - 0.247
+     -
+     -
+     -
+     -
+   * - standby current (nA)
+     -
+     -
+     -
+     -
+     - 0.072
+   * - model less transistors, worst code (% of full scale)
+     - 5.09
+     - 1.68
+     - 2.54
+     - 7.56
+     - 7.02
+
+Beyond the five corners the channel was run at eight crossings of process skew, supply,
+temperature and passives (``signoff/crossings.toml``, same CI run). Every row holds there except
+INL at ff, 1.98 V, 70 C with high passives (1.19 LSB), which the design notes record with three
+attempts.
+
+Delay
+-----
+
+The delay from ``trig`` to the delay pair's output grows with the code in near-equal steps. A
+code adds series res_high_po units in the source of the first stage's pull-down, so the step
+follows the unit's resistance times the stage's load, and the full scale spreads less over the
+corners than either would alone.
+
+.. figure:: delay.png
+   :width: 90%
+
+   Delay against code at the five corners, from the ``model`` testbench: transistors (points,
+   squarer, delay pair and ladder into a one-shot input) and the model at that corner's
+   parameters (lines), and their difference in percent of the transistors' full scale.
+
+Pulse
+-----
+
+.. figure:: pulse.png
+   :width: 90%
+
+   The pulse at code 8 and its spectrum at tt and at the corner of the lowest bandwidth, from
+   ``sweep``.
+
+The pulse is the charge of unit MIM capacitors with weights 1, 4, 6, 4 and 1, driven rail to rail
+from five taps of alternating polarity, so it carries no net area at any P/N ratio. Its centre
+lies 441 ps after the delay pair's edge at tt (333 ps at ff_cold to 626 ps at ss_hot, from the
+``model`` testbench's pulse runs).
+
+Model
+-----
+
+``model/channel_model.sv`` is a real-number model of the channel for system simulation. It runs in
+Icarus Verilog and Verilator.
+
+.. math::
+
+   t_d(\mathrm{code}) = t_0 + k\,R(\mathrm{code})
+
+   t_\mathrm{wake} = t_\mathrm{sync} + \mathrm{SETTLE}\,T_\mathrm{clk} + t_\mathrm{rail}
+
+The pulse's centre follows the delay pair's edge by a fixed latency with a fixed amplitude, and
+the channel fires only while ``arm`` is high and ``sleep`` has been low for the rail's settling
+time. Its ports are ``trig``, ``code``, ``sleep``, ``arm``, ``delayed``, ``pulse`` and
+``pulse_vpp_mv``. Its built-in parameters are those of tt. ``+channel_params=FILE`` replaces them
+with lines of ``name value`` (``t0_ps``, ``k_ps_per_ohm``, ``r0_ohm`` to ``r15_ohm``,
+``latency_ps``, ``vpp_mv`` and ``rail_ns``). A missing, repeated, unknown or garbled name stops
+the simulation.
+
+The ``model`` testbench takes every parameter from block runs at the corner that it is given, on
+the same netlists as the rows, then runs the model in both simulators and the transistors' delay
+against code, and compares them code by code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - R(code)
+     - operating points of the ladder alone, with ``src`` held where the falling edge puts it
+       (the level at which the stage crosses half supply in the pair runs at codes 0 and 15,
+       interpolated in the code)
+   * - t0, k
+     - the squarer, delay pair and a one-shot input, with the ladder held at codes 0 and 15
+   * - amplitude, latency
+     - the one-shot, tap chain and shaper into the loaded port (latency from the delay pair's
+       edge to the pulse's energy centre)
+   * - rail settling
+     - the whole channel idle, from ``sleep`` falling to ``vddv`` within 2% of the supply
+
+The parameters that each corner's block runs gave, and the model's worst difference from the
+transistors, from the ``model`` testbench in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - t0 (ps)
+     - 223.8
+     - 314.2
+     - 316.5
+     - 166.0
+     - 172.9
+   * - k (ps/kohm)
+     - 65.70
+     - 88.86
+     - 74.40
+     - 66.12
+     - 63.54
+   * - R(0) (ohm)
+     - 358.7
+     - 411.5
+     - 495.6
+     - 275.3
+     - 332.3
+   * - R(15) (ohm)
+     - 3020
+     - 3383
+     - 3437
+     - 2609
+     - 2649
+   * - amplitude (mVpp)
+     - 235.5
+     - 184.9
+     - 186.9
+     - 264.0
+     - 250.3
+   * - latency (ps)
+     - 440.6
+     - 624.1
+     - 625.7
+     - 332.5
+     - 347.3
+   * - rail settling (ns)
+     - 5.90
+     - 8.03
+     - 8.36
+     - 4.43
+     - 4.78
+   * - wake-up, t_sync + SETTLE T_clk + t_rail (ns)
+     - 25.9
+     - 28.0
+     - 28.4
+     - 24.4
+     - 24.8
+   * - model less transistors, worst code (% of full scale)
+     - 5.09
+     - 1.68
+     - 2.54
+     - 7.56
+     - 7.02
+
+The model meets its 5% at ss_cold and ss_hot and misses it at tt, ff_cold and ff_hot, always at
+code 7, where it reads long. The ladder's resistance is linear in the code, but the transistors'
+delay is not: the group bridges, which even the step from code 7 to 8 in the transient, steepen
+every step above code 8, and no resistance taken at DC carries that. Four definitions of R(code)
+were tried and are recorded in the design notes. Use the model for the sequencing and for the
+delay's trend against code. For timing within one LSB, use the transistor figures.
+
+The model's wake-up counts one clock for the synchroniser, one for SETTLE and the rail's settling
+from ``sleep`` falling. The ``channel`` testbench's 35.2 to 35.7 ns adds the phase of ``en``
+(0.5 ns after an edge there), the 5 ns from ``arm`` to the trigger and the pulse's latency.
+
+Sequencer timing
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - ``en`` sampled high to ``sleep`` low
+     - one clock edge after the sampling edge
+   * - ``sleep`` low to ``arm`` high
+     - one clock (SETTLE)
+   * - ``sleep`` low to ``vddv`` within 2% of ``vdd``
+     - 4.4 to 8.4 ns over the corners (``model``)
+   * - ``en`` sampled low to ``arm`` low
+     - one clock edge after the sampling edge
+   * - ``arm`` low to ``sleep`` high
+     - one clock (DRAIN)
+   * - ``en`` to the first in-spec pulse, ``en`` 0.5 ns after an edge
+     - 35.2 to 35.7 ns over the corners (``channel``)
+
+Logic sign-off
+--------------
+
+The ``seq`` testbench checks the sequencer around the channel model in Icarus (SETTLE of 1 and
+2), in Verilator, and in Icarus on a Yosys netlist of sky130_fd_sc_hd cells: no pulse while
+asleep or before ``arm``, the first in-spec pulse within 50 ns of ``en``, one pulse at the model's
+delay on every armed trigger, ``en`` dropped in WAKE and in ARMED, ``en`` toggled back within a
+clock, reset asserted mid-burst and released with ``en`` high at four phases, and two bursts back
+to back. It also fails on any FSM recoding by Yosys and on more than one flop behind the
+synchroniser. Its reset test counts the outputs still X or Z after reset, from power-up and from
+mid-run, with ``clk`` and ``en`` at 0, 1 or X during reset. Both counts were 0.
+
+The OpenROAD flow on sky130hd routes the sequencer on a 45 um by 45 um die with no violation.
+Its worst setup slack is 1.233 ns (ss at 1.60 V, -40 C) and its worst hold slack 0.102 ns (ff
+at 1.95 V, -40 C), with a 5% derate on a 100 MHz clock. ``en`` and ``rst_n`` go into
+synchronisers and are bounded at 2 ns to their first flop. ``sleep`` and ``arm`` must settle
+within 4 ns of the clock edge, ahead of the trigger at 5 ns.
+
+Open items
+----------
+
+These are open, and ``signoff/pending`` lists them:
+
+* The model's agreement with the transistors misses 5% at tt, ff_cold and ff_hot (above).
+* The squarer, one-shot, tap chain, shaper and header are not drawn, and the whole channel is
+  not placed and wired. Until then their figures come from schematics with estimated wire loads.
+* The drawn ladder's own row (its resistance DNL at DC, 0.90 LSB at ss_cold against 0.5) and the
+  drawn delay pair's own row (full scale between two fixed kit ladders, 345 ps at ss_cold against
+  300) are missed. The channel's delay rows are met.
+* INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB against 1.

@@ -23,31 +23,47 @@ it.
 
 ## Results
 
-The ladder and the delay pair are drawn, and every figure below simulates them from their
-extracted layouts. The other blocks are still simulated from their schematics with estimated
-wire loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
-No figure comes from a model. The figures come from `signoff run signoff/stillpulse.toml`
-(the `sweep`, `channel` and `standby` testbenches) as run by `.ci/run` on commit eb1fd02, on a clean clone with an empty HOME.
+The datasheet (`doc/datasheet.rst`) is the reference for every figure, with its curves, the
+figures at each corner and the model's parameters. The table below is its table of rows, written
+by `python3 -m stillpulse.datasheet` from the values of one `signoff run
+signoff/stillpulse.toml`. The ladder and the delay pair are drawn and simulated from their
+extracted layouts. The other blocks are still simulated from their schematics with estimated wire
+loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
+`signoff` labels the channel's rows "met on the schematic" for that reason, and its note names
+the blocks that are not drawn.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+Figures from the CI run of .ci/run on commit 3880f1b, on a clean clone with an empty HOME.
+
+| Row | Figure | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| pulse errors in a burst (pulses) | 0 | 0 | 0 | 0 | 0 | 0 |
-| enable to first in-spec pulse (ns) | at most 50 | 35.3 | 35.7 | 35.7 | 35.2 | 35.2 |
-| average power, code 8 (mW) | at most 1.2 | 0.247 |  |  |  |  |
-| standby current (nA) | at most 200 |  |  |  |  | 0.072 |
-| full scale (ps) | 150 to 300 | 188.9 | 291.5 | 240.7 | 162.1 | 154.9 |
-| DNL (LSB) | at most 0.5 | 0.23 | 0.23 | 0.23 | 0.26 | 0.25 |
-| INL (LSB) | at most 1 | 0.36 | 0.39 | 0.39 | 0.86 | 0.77 |
-| amplitude, worst code (mVpp) | at least 60 | 228.8 | 178.2 | 180.8 | 257.5 | 241.7 |
-| -10 dB bandwidth (GHz) | at least 1.5 | 4.47 | 3.13 | 3.27 | 5.65 | 5.62 |
-| content below 1 GHz under peak (dB) | at least 20 | 42.7 | 34.0 | 41.0 | 42.1 | 39.1 |
+| function_typical | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
+| function | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
+| wake | enable to the first in-spec pulse, sequencer in d_cosim | at most 50 ns | 35.7 | ss_cold | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
+| power | average supply power at 100 MHz repetition, mid-scale code | at most 1.2 mW | 0.2474 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
+| standby | channel supply current asleep, sequencer cells excluded | at most 200 nA | 0.07199 | ff_hot | met | transistors: extracted core, other leaves schematic |
+| dnl | delay DNL, endpoint fit, all 16 codes | at most 0.5 LSB | 0.2593 | ff_cold | met | transistors: extracted core, other leaves schematic |
+| inl | delay INL, endpoint fit, all 16 codes | at most 1 LSB | 0.8555 | ff_cold | met | transistors: extracted core, other leaves schematic |
+| dnl_mismatch | delay DNL in the fixed-seed mismatch run | at most 0.5 LSB | 0.3108 | tt sample 12 | met | transistors: extracted core, other leaves schematic |
+| inl_mismatch | delay INL in the fixed-seed mismatch run | at most 1 LSB | 0.4522 | tt sample 7 | met | transistors: extracted core, other leaves schematic |
+| fullscale | delay at code 15 less delay at code 0 | 150 to 300 ps | 154.9 to 291.5 | ff_hot, ss_cold | met | transistors: extracted core, other leaves schematic |
+| amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 178.2 | ss_cold | met | transistors: extracted core, other leaves schematic |
+| bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 3.131 | ss_cold | met | transistors: extracted core, other leaves schematic |
+| lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 34.04 | ss_cold | met | transistors: extracted core, other leaves schematic |
+| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 7.562 | ff_cold | missed | model against transistors (extracted core, other leaves schematic) |
+| seq_bench | self-checking bench of the sequencer around the model, Icarus and Verilator | at most 0 failures | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
+| seq_reset | outputs still unknown after reset, in Icarus | at most 0 outputs | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
+| flow_violations | routing and DRC violations of the sequencer from the kit's stock OpenROAD flow | at most 0 violations | 0 | worst of four kit views | met | routed layout from OpenROAD |
+| setup_slack | worst setup slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 1.233 | worst of four kit views | met | routed layout from OpenROAD |
+| hold_slack | worst hold slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1019 | worst of four kit views | met | routed layout from OpenROAD |
+| amplitude_stretch | sweep.vpp_mv | at least 100 mV | 228.8 | tt | met (stretch) | transistors: extracted core, other leaves schematic |
+| dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.2593 | ff_cold | missed (stretch) | transistors: extracted core, other leaves schematic |
 
-In the mismatch run (30 fixed seeds at tt) the worst DNL is 0.31 LSB and the worst INL
-0.45 LSB. The stretch rows give 228.8 mVpp at tt (met) and a DNL of 0.26 LSB at ff_cold against 0.25 (missed).
-
-`signoff` labels these rows "met on the schematic" because six leaves are still simulated from
-their SPICE, and its note names them. The ladder and delay pair netlists that the run simulated
-are the extracted ones (`build/signoff/stillpulse/netlists/ladder.spice` and `delay_pair.spice`).
+Every binding row is met except the model's agreement with the transistors, which misses 5% at
+tt, ff_cold and ff_hot. It stays in `signoff/pending` after four recorded attempts, and the
+design notes give the analysis. All four planted faults are caught: the ladder's group 4 built
+from three units (by `dnl`), the delay pair's stage load at minimum length (by `fullscale`), and
+`arm` decoded from the sequencer's next state (by `seq_bench`) in `signoff/stillpulse.toml`, and
+the bit-1 switch on the wrong tap (by LVS) in `signoff/ladder.toml`.
 
 ## Crossings
 
@@ -105,8 +121,9 @@ bypass switch on the tap3 bus) is caught by LVS in `signoff/ladder.toml`.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy and
-pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
+The project needs ngspice 45, Icarus Verilog, Verilator 5, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy, Matplotlib
+and pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
 sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
@@ -115,12 +132,17 @@ make layout     # the drawn core alone, into build/layout/
 make picture    # renders doc/core.png from the drawn core
 make typical    # runs the whole channel at the typical corner and prints its figures
 make test       # tests the measurement code
+make seq        # the sequencer's testbench in Icarus and Verilator, its reset test and a netlist run
+make flow       # the sequencer through the OpenROAD flow, into build/flow/
 make crossings  # each block's shortest testbench once at every crossing
 make signoff    # every row at every corner, the mismatch run and the planted faults
+make plots      # the datasheet's curves and table of rows from the last signoff run
 ```
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
-configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 6 minutes 3 seconds on 8 cores.
+configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
+then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 8 minutes
+49 seconds on 8 cores (commit 3880f1b).
 
 ## Blocks
 
@@ -146,16 +168,17 @@ configuration in `signoff/`, then prints `signoff/pending`. A whole CI run on a 
 | out | output | pulse into the 50 ohm port and its 0.3 pF pad |
 
 The sequencer (`rtl/sequencer.sv`) takes `clk`, `rst_n` and `en` and drives `sleep` and `arm`.
-It passes `en` through one synchronising flop into its state register. It wakes the channel on
-the second clock edge after `en` rises, arms it one clock later, and disarms and sleeps it after
-`en` falls.
+It passes `en` through one synchronising flop into a Gray-coded state register, and decodes
+`sleep` and `arm` from that register, so the synchroniser reaches one flop and one bit changes at
+each transition. It wakes the channel on the second clock edge after `en` rises, arms it one
+clock later, and disarms and sleeps it after `en` falls.
 
-| state | sleep | arm | leaves when |
-|---|---|---|---|
-| SLEEP | 1 | 0 | en is seen high |
-| WAKE | 0 | 0 | SETTLE clocks (1) have passed |
-| ARMED | 0 | 1 | en is seen low |
-| DRAIN | 0 | 0 | one clock later |
+| state | code | sleep | arm | leaves when |
+|---|---|---|---|---|
+| SLEEP | 00 | 1 | 0 | en is seen high |
+| WAKE | 01 | 0 | 0 | SETTLE clocks (1) have passed |
+| ARMED | 11 | 0 | 1 | en is seen low |
+| DRAIN | 10 | 0 | 0 | one clock later |
 
 ## Layout of the sources
 
@@ -164,11 +187,14 @@ the second clock edge after `en` rises, arms it one clock later, and disarms and
 | `cells/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
 | `layout/` | the Magic Tcl scripts of the drawn cells, the drawing procedures they share, and the script that renders the picture |
 | `rtl/` | the sequencer |
+| `model/` | the channel's real-number model, the driver that steps it through the codes, and the block decks of the `model` testbench |
+| `tb/` | the sequencer's self-checking testbench and its reset test |
+| `flow/` | the script, settings and constraints that run the sequencer through the OpenROAD flow |
 | `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `ladder` and `pair` for the drawn cells' own rows, `delay` and `pulse` for the blocks |
-| `stillpulse/` | the measurements that the `sweep`, `channel` and `pulse` testbenches run on their records, and the endpoint fit of the per-code figures that `delay` and `ladder` print |
+| `stillpulse/` | the measurements that the testbenches run on their records, the command testbenches `model` and `seq`, the flow's figure reader, and the datasheet's table and curves |
 | `tests/` | tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the design notes and the picture of the core |
+| `doc/` | the datasheet with its curves, the design review, the design notes and the picture of the core |
 
 ## Measurements
 
@@ -182,10 +208,33 @@ around the peak within 10 dB of it, and the low-band figure is the peak less the
 from 0 to 1 GHz, where the band closes at exactly 1 GHz by interpolation between the bins around
 it. Each row takes the worst code. The `pulse` testbench measures its third pulse the same way.
 
-The `channel` testbench runs the sequencer in d_cosim through a whole burst. A trigger counts as
-armed when `arm` is high at its rising edge. An armed pulse is in spec when it has at least
-60 mVpp and lies within 5 ps of the last armed pulse, which is half an LSB at the smallest full
-scale that the rows allow. `pulse_errors` counts the armed triggers without an in-spec pulse and
-each run of 1 ns windows, outside the 3 ns after every armed trigger, with more than 30 mVpp at
-the port. The wake-up time runs from `en` to the energy centroid of the first in-spec pulse. The
-power is the channel's supply power over whole periods from the third armed trigger to the last.
+The `channel` testbench runs the sequencer in d_cosim through a whole burst. The armed triggers
+come from `en`, `rst_n` and the clock by the sequencer's state table, never from `arm` itself: a
+trigger is armed when the table has `arm` high after the last clock edge before it. The record
+must reach 60 ns after `en` falls and hold at least 8 armed triggers. An armed pulse is in spec
+when it has at least 60 mVpp and lies within 5 ps of the last armed pulse of at least 60 mVpp,
+which is half an LSB at the smallest full scale that the rows allow. `pulse_errors` counts the
+armed triggers without an in-spec pulse, each run of 1 ns windows with more than 30 mVpp at the
+port outside 0.5 ns either side of each armed pulse's energy centroid, and each clock period in
+which `sleep` at the header, from 1 ns after the edge, is not within 2% of the level that the
+table gives. The wake-up time runs from `en` to the energy centroid of the first in-spec pulse.
+The power is the channel's supply power over whole periods from the third armed trigger to the
+last.
+
+The `model` testbench runs at each corner. It takes the model's parameters from block runs on the
+same netlists as the rows, writes them into its run folder, runs the model in Icarus and
+Verilator, runs the transistors' delay against code (squarer, delay pair and ladder into a
+one-shot input), and prints `delay_error_pct`, the largest difference over the 16 codes in
+percent of the transistors' full scale. The datasheet describes each block run.
+
+The `seq` testbench builds everything from source in its run folder. It runs the sequencer's
+testbench in Icarus at SETTLE of 1 and 2, in Verilator, and in Icarus on a Yosys netlist of
+sky130_fd_sc_hd cells, and the reset test in Icarus. `failures` adds up the four runs' failures,
+any FSM recoding in the synthesis and any count other than one of the flops behind the
+synchroniser's first stage. `reset_unknowns` counts the outputs still X or Z after reset.
+
+The `flow` testbench runs the OpenROAD flow on sky130hd from the RTL. It repairs and times the
+sequencer at the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C and 100 C, with a
+5% derate, because at 1.60 V the cold view is the slower. `violations` adds up routing DRC
+errors, antenna violations, slew, capacitance and fanout violations, and the KLayout DRC markers
+of the finished layout, and the slacks are the worst over the four views.
