@@ -149,7 +149,9 @@ chain, shaper and header are simulated from their schematics, with estimated wir
 nets and on the nets between blocks, until the whole channel is drawn. Every figure of the
 table comes from one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and
 no figure of it comes from the model alone. The table is written by
-``python3 -m stillpulse.datasheet`` from that run's values.
+``python3 -m stillpulse.datasheet`` from that run's values, and the curves below are rendered by
+``python3 -m stillpulse.plots`` from its records (``make plots``). The picture of the core comes
+from ``make picture``.
 
 .. include:: figures.rst
 
