@@ -104,7 +104,8 @@ bridges (cap_mim_m3_1) lie over the row. `layout/ladder.tcl` and `layout/delay_p
 kit's device generators in Magic and wire them, and `make layout` writes `build/layout/`.
 
 Each drawn cell has its own configuration of kind analog, with DRC in Magic and KLayout, LVS in
-netgen, extraction and one row on that block alone.
+netgen, extraction and one row on that block alone. The figures below are from the extracted
+cells, in the same CI run as the results.
 
 | configuration | DRC (Magic, KLayout) | LVS | row | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
