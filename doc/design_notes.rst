@@ -251,7 +251,19 @@ Model delay off the transistors below code 8
    poly, tied on ``src`` while group 8 is inserted, in place of the bridges. At ff_cold it gave
    1.06 and 0.93 LSB a step below and above code 8 and INL 0.54 LSB, but a 1.58 LSB step where
    group 4 is inserted, and at ss_cold and tt the steps fell steadily from about 1.2 to 0.75 LSB
-   with the code. It was not carried to the layout. The row stays pending with its figures.
+   with the code. It was not carried to the layout.
+
+   Three ladders whose steps rest on no balance were then run on the schematic (``delay``), and
+   none was adopted. A chain of 15 units with one 4 um switch from the selected tap to ground,
+   driven by a 4 to 16 decoder, was monotonic and smooth, but its steps fell from 1.17 to
+   0.82 LSB at ff_cold and from 1.33 to 0.71 LSB at ss_cold (INL 0.71 to 1.23 LSB), and INL at tt
+   rose to 2.18 LSB with 2.5 fF added on every node. The charge that the chain's node
+   capacitance takes while the stage falls grows with the square of the code, so the delay bends
+   even where the resistance is exactly linear. A path grown from the centre of the chain left
+   steps that alternate between its two ends (1.48 against 0.74 LSB at ff_cold). Symmetric switch
+   pairs on a chain of 30 half units cancel that charge to first order, but twice the poly took
+   the full scale to 54 ps at ff_cold, and the units are already at the shortest drawable
+   length. The row stays pending with its figures.
 
 Sequencer and gated rail
 ------------------------
