@@ -142,8 +142,8 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
-then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 8 minutes
-49 seconds on 8 cores (commit 3880f1b).
+then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 9 minutes
+21 seconds on 8 cores (commit f34a448), and ended SIGNOFF OPEN on all four configurations.
 
 ## Blocks
 
