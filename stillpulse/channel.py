@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from . import measure
-from .record import RecordError, falling_edges, read_columns, resample, rising_edges
+from .record import (RecordError, falling_edges, print_figures, read_columns, resample,
+                     rising_edges)
 
 COLUMNS = ["v(clk)", "v(rst_n)", "v(en)", "v(sleep)", "v(trig)", "v(out)", "i(vdd)"]
 
@@ -219,8 +220,7 @@ def main(argv):
     except RecordError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     if "wake_ns" not in figures:
         print("channel: no in-spec pulse, so no wake-up time", file=sys.stderr)
         return 1

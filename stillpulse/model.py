@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .record import RecordError, read_columns, resample, rising_edges
+from .record import RecordError, print_figures, read_columns, resample, rising_edges
 from .steps import read_codes
 
 CODES = 16
@@ -257,8 +257,7 @@ def main(argv):
     except (RecordError, SimulationError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -70,6 +70,12 @@ def falling_edges(time, value, threshold):
     return rising_edges(time, -value, -threshold)
 
 
+def print_figures(figures):
+    """Print each figure as 'name = number', the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def report(bench, record, analyse, argv):
     """Run analyse on the trigger and output columns of a record and print its figures.
 
@@ -82,6 +88,5 @@ def report(bench, record, analyse, argv):
     except RecordError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0

@@ -4,7 +4,7 @@ import re
 import sys
 
 from . import measure
-from .record import RecordError
+from .record import RecordError, print_figures
 
 CODES = 16
 
@@ -52,8 +52,7 @@ def main(argv):
     except RecordError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
