@@ -22,11 +22,4 @@ XMN3 n2 in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.
 XMPO pulse fire_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives tap a and the discharge device
 XMNO pulse fire_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the pmos, the fall is not critical
 
-* wire loads
-Cwire_arm_n arm_n vss 0.3f
-Cwire_pre pre vss 0.2f
-Cwire_vx vx vss 0.5f
-Cwire_fire_n fire_n vss 0.5f
-Cwire_n1 n1 vss 0.2f
-Cwire_n2 n2 vss 0.2f
 .ends

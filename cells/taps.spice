@@ -46,14 +46,4 @@ XMNE3 e e2 vss vss sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 nf=1 as=0.609 ad=0.609 p
 XMPX e_load e vdd vdd sky130_fd_pr__pfet_01v8 W=8.05 L=0.15 nf=3 as=1.556 ad=1.556 ps=11.893 pd=11.893 $ as XMPC1
 XMNX e_load e vss vss sky130_fd_pr__nfet_01v8 W=2.3 L=0.15 nf=1 as=0.667 ad=0.667 ps=5.18 pd=5.18 $ as XMNC1
 
-* wire loads
-Cwire_b1 b1 vss 0.3f
-Cwire_b2 b2 vss 0.5f
-Cwire_c1 c1 vss 0.3f
-Cwire_c2 c2 vss 0.5f
-Cwire_d1 d1 vss 0.3f
-Cwire_d2 d2 vss 0.5f
-Cwire_e1 e1 vss 0.3f
-Cwire_e2 e2 vss 0.5f
-Cwire_e_load e_load vss 0.3f
 .ends
