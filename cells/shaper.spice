@@ -70,17 +70,4 @@ XKC lobe_c vdd vss sky130_fd_pr__res_high_po W=0.35 L=5.8 $ about 6.7 kohm, six 
 XKD lobe_d vss vss sky130_fd_pr__res_high_po W=0.35 L=9.5 $ about 10 kohm, four units
 XKE lobe_e vdd vss sky130_fd_pr__res_high_po W=0.35 L=42.6 $ about 40 kohm, one unit
 
-* wire loads
-Cwire_drive_a drive_a vss 0.3f
-Cwire_lobe_a lobe_a vss 0.5f
-Cwire_drive_b drive_b vss 0.3f
-Cwire_lobe_b lobe_b vss 1.1f
-Cwire_drive_c drive_c vss 0.3f
-Cwire_lobe_c lobe_c vss 1.5f
-Cwire_drive_d drive_d vss 0.3f
-Cwire_lobe_d lobe_d vss 1.1f
-Cwire_drive_e drive_e vss 0.3f
-Cwire_lobe_e lobe_e vss 0.5f
-Cwire_arm_n arm_n vss 0.5f
-Cwire_out out vss 5f
 .ends
