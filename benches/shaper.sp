@@ -21,20 +21,20 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 W=7.35 L=0.15 nf=2 as=2.131 ad=1.066 
 XMN out in vss vss sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 nf=1 as=0.609 ad=0.609 ps=4.78 pd=4.78
 .ends
 
-* input stage of the next tap cell, the other load on each tap
-.subckt next_ab in vdd vss
+* input stage of the next tap cell, the other load on each tap; tap e carries a copy of cell c's
+.subckt input_b in vdd vss
 XMP free in vdd vdd sky130_fd_pr__pfet_01v8 W=3.7 L=0.15 nf=1 as=1.073 ad=1.073 ps=7.98 pd=7.98
 XMN free in vss vss sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 nf=1 as=0.304 ad=0.304 ps=2.68 pd=2.68
 .ends
-.subckt next_bc in vdd vss
+.subckt input_c in vdd vss
 XMP free in vdd vdd sky130_fd_pr__pfet_01v8 W=8.05 L=0.15 nf=3 as=1.556 ad=1.556 ps=11.893 pd=11.893
 XMN free in vss vss sky130_fd_pr__nfet_01v8 W=2.3 L=0.15 nf=1 as=0.667 ad=0.667 ps=5.18 pd=5.18
 .ends
-.subckt next_cd in vdd vss
+.subckt input_d in vdd vss
 XMP free in vdd vdd sky130_fd_pr__pfet_01v8 W=4.55 L=0.15 nf=2 as=1.319 ad=0.66 ps=10.26 pd=5.13
 XMN free in vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends
-.subckt next_de in vdd vss
+.subckt input_e in vdd vss
 XMP free in vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=2 as=1.624 ad=0.812 ps=12.36 pd=6.18
 XMN free in vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
 .ends
@@ -55,11 +55,11 @@ Xstage_b in_b b vdd 0 stage_bd
 Xstage_c in_c c vdd 0 stage_c
 Xstage_d in_d d vdd 0 stage_bd
 Xstage_e in_e e vdd 0 stage_e
-Xnext_a a vdd 0 next_ab
-Xnext_b b vdd 0 next_bc
-Xnext_c c vdd 0 next_cd
-Xnext_d d vdd 0 next_de
-Xnext_e e vdd 0 next_bc
+Xload_a a vdd 0 input_b
+Xload_b b vdd 0 input_c
+Xload_c c vdd 0 input_d
+Xload_d d vdd 0 input_e
+Xload_e e vdd 0 input_c
 
 * arm rises well before the first pulse
 Varm arm_source 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)

@@ -24,12 +24,13 @@ array set keeper_l {a 42.6 b 9.5 c 5.8 d 9.5 e 42.6}
 array set keeper_rail {a vdd b vss c vdd d vss e vdd}
 set unit_side 2.0
 
-# capacitor slots west to east, each lobe in mirrored pairs about the row's centre
-set slots {c b d a c b d c c d b c e d b c}
+# capacitor slots west to east; b, c and d in mirrored pairs about the row's centre, and
+# the single units of a and e at the two ends, each next to its own driver
+set slots {a c b d c b d c c d b c d b c e}
 set slot_pitch 3.0
 
-# bus tracks counted from the capacitor row
-set bus_track {c 0 a 1 b 2 e 3 d 4}
+# bus tracks counted from the capacitor row; a, c and e share the first
+set bus_track {a 0 c 0 e 0 b 1 d 2}
 set bus_pitch 1.4
 set bus_w 0.3
 
@@ -37,7 +38,7 @@ set bus_w 0.3
 set keeper_row {a 0 e 1 b 2 c 2 d 2}
 set keeper_lobe_end {a west e east b west c west d west}
 
-# input pins and their pitch
+# input pins at the tap chain's pitch, and the legs and length of each input's tail
 set input_x0 5.0
 set input_pitch 15.0
 array set input_tail {a {6 4.6} b {1 2.5} c {1 0.0} d {1 2.5} e {5 4.5}}
@@ -91,13 +92,13 @@ proc check_gate {device x} {
     if {abs($gx - $x) > 0.01} { error "gate at $gx, wanted $x" }
 }
 
-# rows, bottom up
+# rows, bottom up; the first bus keeps 3 um from the slab, which halves its coupling to out
 set vss_y 0.25
 set slab_y [expr {$vss_y + 1.25}]
 set cap_h 3.86
 set capm_top [expr {$slab_y + 3.66}]
 set bus0_y [expr {$capm_top + 3.2}]
-set vdd_line_y [expr {$bus0_y + 4 * $bus_pitch + 0.9}]
+set vdd_line_y [expr {$bus0_y + 2 * $bus_pitch + 0.9}]
 set keeper0_y [expr {$vdd_line_y + 0.9}]
 set keeper_pitch 1.2
 set tap_y [expr {$keeper0_y + 2 * $keeper_pitch + 0.35 + 1.0}]
@@ -280,14 +281,14 @@ vwire m1 $bx $by $inverter_tap_y 0.5
 lassign [dict get $in bottom] bx by
 vwire m1 $bx $vss_y $by 0.5
 
-# arm tracks across every column, so that each input crosses both
+# arm tracks along the inner tap row, clear of the inputs and the drive wires
 set track_end [expr {$right - 1.3}]
 hwire m3 $arm_y [expr {$arm_column - 0.15}] $track_end 0.3
 hwire m3 $arm_n_y [expr {$link - 0.15}] $track_end 0.3
 
 # capacitor row on one metal3 slab, the out plate
 set slab_w [expr {15 * $slot_pitch + 2.4}]
-set slab_x [expr {round((($left + $right) / 2.0 - $slab_w / 2.0) * 200.0) / 200.0}]
+set slab_x [expr {round((($drop(a) + $drop(e)) / 2.0 - $slab_w / 2.0) * 200.0) / 200.0}]
 rect m3 $slab_x $slab_y [expr {$slab_x + $slab_w}] [expr {$slab_y + $cap_h}]
 set spans [dict create]
 set index 0
@@ -303,7 +304,8 @@ foreach t $slots {
     incr index
 }
 
-# keepers, turned along their rows
+# keepers, turned along their rows; the generator adds a 2.08 um head at each end of the
+# body, with its contacts centred 1.0825 um from the end
 foreach t $taps {
     set y [expr {$keeper0_y + [dict get $keeper_row $t] * $keeper_pitch}]
     set size [expr {$keeper_l($t) + 4.16}]
@@ -327,7 +329,6 @@ foreach t $taps {
     } else {
         vwire m1 $rx $ry $tap_y 0.3
     }
-    puts "keeper $t [dict get $k bbox]"
 }
 
 # lobe drops and buses
@@ -337,7 +338,6 @@ foreach t $taps {
     via2 $drop($t) $y
     set xs [concat [dict get $spans $t] $drop($t)]
     hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $bus_w
-    puts "bus $t [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]"
 }
 
 # keeper supply: one metal1 line under the keepers, fed from the north rail
@@ -351,7 +351,7 @@ foreach x $straps {
 }
 
 # out leaves east on a wide metal3 wire
-set out_y [expr {$slab_y + $cap_h / 2.0}]
+set out_y [expr {$slab_y + 0.6}]
 hwire m3 $out_y [expr {$slab_x + $slab_w - 0.5}] $right 1.2
 pin out m3 [expr {$right - 0.5}] [expr {$out_y - 0.6}] $right [expr {$out_y + 0.6}]
 
@@ -363,6 +363,5 @@ hwire m2 $inverter_tap_y $left 2.0 0.3
 pin vdd_ungated m2 $left [expr {$inverter_tap_y - 0.15}] [expr {$left + 0.5}] [expr {$inverter_tap_y + 0.15}]
 pin vdd m1 $left [expr {$vdd_y - 0.25}] [expr {$left + 0.5}] [expr {$vdd_y + 0.25}]
 pin vss m1 $left [expr {$vss_y - 0.25}] [expr {$left + 0.5}] [expr {$vss_y + 0.25}]
-puts "cell $left 0 $right $cell_top slab $slab_x"
 
 finish $top $out_dir
