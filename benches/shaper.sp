@@ -39,12 +39,14 @@ XMP free in vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=2 as=1.624 ad=0.812 
 XMN free in vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
 .ends
 
-* one pulse down the chain every 2 ns from 3 ns, 85 ps a tap; a falls first
-Va source_a 0 pulse(0 {vdd} 3n 50p 50p 35p 2n)
-Vb source_b 0 pulse({vdd} 0 3.085n 50p 50p 35p 2n)
-Vc source_c 0 pulse(0 {vdd} 3.17n 50p 50p 35p 2n)
-Vd source_d 0 pulse({vdd} 0 3.255n 50p 50p 35p 2n)
-Ve source_e 0 pulse(0 {vdd} 3.34n 50p 50p 35p 2n)
+* one pulse down the chain every 2 ns from 3 ns, a falls first; each corner gives the spacing
+* and width that the drawn oneshot and tap chain give there
+.param spacing={tap_spacing_ps * 1e-12} hold={tap_width_ps * 1e-12 - 50e-12}
+Va source_a 0 pulse(0 {vdd} 3n 50p 50p {hold} 2n)
+Vb source_b 0 pulse({vdd} 0 {3e-9 + spacing} 50p 50p {hold} 2n)
+Vc source_c 0 pulse(0 {vdd} {3e-9 + 2 * spacing} 50p 50p {hold} 2n)
+Vd source_d 0 pulse({vdd} 0 {3e-9 + 3 * spacing} 50p 50p {hold} 2n)
+Ve source_e 0 pulse(0 {vdd} {3e-9 + 4 * spacing} 50p 50p {hold} 2n)
 Ra source_a in_a 50
 Rb source_b in_b 50
 Rc source_c in_c 50
