@@ -11,8 +11,18 @@ XMP2 gate sleep_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 as=0.58 ad=0.5
 XMP3 vddv gate vdd vdd sky130_fd_pr__pfet_01v8 W=240 L=0.25 nf=24 as=37.7 ad=34.8 ps=267.54 pd=246.96 $ 22 ohm at tt and 28 at ss, l=0.25 for leakage
 
 * decoupling on the gated rail
-XMC1 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=600 L=4 nf=60 as=89.9 ad=87 ps=637.98 pd=617.4 $ about 19 pf, supplies the pulse peaks
-
-Cwire_sleep_n sleep_n vss 0.5f
-Cwire_gate gate vss 5f
+* About 19 pF in twelve equal instances of five fingers, six beside the switch and six
+* under them, so that the 10 um fingers fold into two rows of a strip 155 um long.
+XMC1 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC2 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC3 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC4 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC5 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC6 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC7 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC8 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC9 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC10 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC11 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
+XMC12 vss vddv vss vss sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74 $ one twelfth of the decoupling, 1.6 pF
 .ends
