@@ -19,19 +19,59 @@ snap internal
 
 source [file join [file dirname [info script]] drawing.tcl]
 
-# nmos row with the strip tops level; sources on the left strips, drains on the right
-set mn1 [mos mn1 sky130_fd_pr__nfet_01v8 [list 0 0.0 0.0] $n_w $length 1 1]
-set x [expr {[dict get $mn1 right] + $gap}]
-set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 [list 0 $x 0.0] $n_w $length 1 1]
+# a transistor with its diffusion strips brought to bars as mos does, and its gate left
+# without contacts for a poly bridge to the device over it
+proc bare {name generator align w l nf {flip 0}} {
+    set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0 topc 0 botc 0]
+    set strips [dict get $d viali]
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set top_y [expr {$sy2 + 0.5}]
+    set bottom_y [expr {$sy1 - 0.5}]
+    set ups {}
+    set downs {}
+    set index 0
+    foreach s $strips {
+        lassign $s x1 y1 x2 y2
+        if {($index % 2 == 0) != $flip} {
+            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $top_y
+            lappend ups $x1 $x2
+        } else {
+            rect m1 [expr {$x1 - 0.03}] $bottom_y [expr {$x2 + 0.03}] $y2
+            lappend downs $x1 $x2
+        }
+        incr index
+    }
+    set up1 [expr {[tcl::mathfunc::min {*}$ups] - 0.18}]
+    set up2 [expr {[tcl::mathfunc::max {*}$ups] + 0.18}]
+    set down1 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}]
+    set down2 [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
+    hwire m1 $top_y $up1 $up2 0.5
+    hwire m1 $bottom_y $down1 $down2 0.5
+    return [dict create top [list [expr {($up1 + $up2) / 2.0}] $top_y $up1 $up2] \
+        bottom [list [expr {($down1 + $down2) / 2.0}] $bottom_y $down1 $down2] \
+        diffusion_top [expr {$sy2 + 0.06}] right [expr {[lindex $strips end 2] + 0.55}] \
+        strips [lmap s $strips { expr {([lindex $s 0] + [lindex $s 2]) / 2.0} }]]
+}
 
-# pmos row over it, strip bottoms level, each over its nmos
+# nmos row with the strip tops level; sources on the left strips, drains on the right
+set mn1 [bare mn1 sky130_fd_pr__nfet_01v8 [list 0 0.0 0.0] $n_w $length 1 1]
+set x [expr {[dict get $mn1 right] + $gap}]
+set mn2 [bare mn2 sky130_fd_pr__nfet_01v8 [list 0 $x 0.0] $n_w $length 1 1]
+
+# pmos row over it, strip bottoms level, each over its nmos and contacted at its bottom gate
 proc strip_x {d} { return [lindex [dict get $d strips] 0] }
 set p_bottom $row_gap
 set mp1 [mos mp1 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn1] [expr {$p_bottom + $p_w}]] $p_w $length 1 0 0 bottom]
 set mp2 [mos mp2 sky130_fd_pr__pfet_01v8 [list 0 [strip_x $mn2] [expr {$p_bottom + $p_w}]] $p_w $length 1 0 0 bottom]
 
+# each nmos gate joined in poly to the contacted gate of the pmos over it
+foreach n [list $mn1 $mn2] p [list $mp1 $mp2] {
+    set x [expr {([lindex [dict get $n strips] 0] + [lindex [dict get $n strips] 1]) / 2.0}]
+    vwire poly $x [dict get $n diffusion_top] [expr {[lindex [dict get $p gate] 1] + 0.085}] $length
+}
+
 # cell edges
-set left [expr {[lindex [dict get $mn1 gate] 0] - 1.0}]
+set left [expr {[lindex [dict get $mp1 gate] 0] - 1.0}]
 set right [expr {[dict get $mn2 right] + 0.6}]
 set vss_y [expr {[lindex [dict get $mn1 bottom] 1] - 1.0}]
 set vdd_y [expr {[lindex [dict get $mp1 top] 1] + 1.0}]
@@ -51,31 +91,25 @@ foreach d [list $mp1 $mp2] {
     vwire m1 $x $y $vdd_y 0.5
 }
 
-# each stage: gates joined on the left, drains over the right strip
+# each stage's drains joined over its right strip
 foreach n [list $mn1 $mn2] p [list $mp1 $mp2] {
-    lassign [dict get $n gate] gx ny
-    lassign [dict get $p gate] gx py
-    vwire m1 $gx $ny $py 0.29
     lassign [dict get $n top] dx dy
     lassign [dict get $p bottom] px py
     vwire m1 $dx $dy $py 0.3
 }
 
-# mid: along the first nmos drain bar straight into the second nmos gate pad
-lassign [dict get $mn1 top] x track_y
-lassign [dict get $mn2 gate] gx
-hwire m1 $track_y $x $gx 0.3
+# mid: along the first pmos drain bar into the second pmos gate pad
+lassign [dict get $mn1 top] x
+lassign [dict get $mp2 gate] gx gy
+hwire m1 $gy $x $gx 0.3
 
-# in from the west edge to the first gates
-lassign [dict get $mn1 gate] gx ny
-lassign [dict get $mp1 gate] gx py
-set in_y [expr {($ny + $py) / 2.0}]
+# in from the west edge to the first pmos gate pad
+lassign [dict get $mp1 gate] gx in_y
 via1 $gx $in_y
 hwire m2 $in_y $left $gx 0.3
 
 # out from the second drains to the east edge
-lassign [dict get $mn2 top] x
-set out_y $track_y
+lassign [dict get $mn2 top] x out_y
 via1 $x $out_y
 hwire m2 $out_y $x $right 0.3
 
