@@ -42,10 +42,13 @@ proc decap {name x strip_top side rail_y} {
     set top_contacts [expr {$side eq "top"}]
     set d [device $name sky130_fd_pr__nfet_01v8 0 0 [list 0 $x $strip_top] w [expr {$decap_w / $decap_nf}] \
         l $decap_l nf $decap_nf guard 0 viagate 0 topc $top_contacts botc [expr {!$top_contacts}]]
+
+    # device reads the saved cell in 5 nm units, but a cell whose shapes all lie on a 10 nm grid
+    # is saved without magscale, in 10 nm units, and would be placed at half its size
     set file [open $device_dir/[instance list celldef $name].mag]
     set text [read $file]
     close $file
-    if {![string match "*magscale 1 2*" $text]} { error "$name is not saved at half-lambda scale" }
+    if {![string match "*magscale 1 2*" $text]} { error "$name is not saved in 5 nm units" }
 
     foreach s [dict get $d viali] {
         lassign $s x1 y1 x2 y2
@@ -58,7 +61,7 @@ proc decap {name x strip_top side rail_y} {
     set gates [dict get $d polycont]
     set gx1 [lindex $gates 0 0]
     set gx2 [lindex $gates end 2]
-    lassign [lindex $gates 0] a gy1 b gy2
+    lassign [lindex $gates 0] cx1 gy1 cx2 gy2
     rect li $gx1 $gy1 $gx2 $gy2
     rect mcon $gx1 $gy1 $gx2 $gy2
     if {$top_contacts} {
@@ -70,7 +73,7 @@ proc decap {name x strip_top side rail_y} {
     set first [lindex [dict get $d viali] 0]
     set last [lindex [dict get $d viali] end]
     return [dict create bar $bar first [expr {([lindex $first 0] + [lindex $first 2]) / 2.0}] \
-        last [expr {([lindex $last 0] + [lindex $last 2]) / 2.0}] bbox [dict get $d bbox]]
+        last [expr {([lindex $last 0] + [lindex $last 2]) / 2.0}]]
 }
 
 # gate driver, two inverters on the ungated rail: pmos strip tops level with the switch's,
@@ -89,11 +92,13 @@ set strip_top [expr {$source_y - 0.5}]
 set strip_bottom [expr {$drain_y + 0.5}]
 set vss_y [expr {$drain_y - 0.25 - 0.14 - $vss_w / 2.0}]
 
+# driver nmos strip bottoms, so that their source bars sit on the vss rail
 set n_bottom [expr {$vss_y + 1.2}]
 set mn1 [mos mn1 sky130_fd_pr__nfet_01v8 [list 0 [strip_x $mp1] [expr {$n_bottom + $mn1_w - 0.12}]] $mn1_w $mn1_l 1 1]
 set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 [list 0 [strip_x $mp2] [expr {$n_bottom + $mn2_w - 0.12}]] $mn2_w $driver_l 1 1]
 
-# upper decoupling row east of the switch, gate bar under the vdd rail
+# upper decoupling row east of the switch; its gate bar is 0.36 tall, starts 0.16 over the
+# diffusion and keeps 0.14 from the vdd rail, and the contact strips start 0.06 inside
 set decap_top [expr {$vdd_y - $vdd_w / 2.0 - 0.14 - 0.36 - 0.16 - 0.06}]
 set x [expr {[lindex [dict get $switch strips] end] + 2.0}]
 set decaps {}
@@ -132,7 +137,6 @@ set vdd_top [expr {$vdd_y + $vdd_w / 2.0}]
 rect nwell $left [expr {$vdd_y - 0.205 - 0.18}] $right $vdd_top
 lassign [dict get $mp2 bottom] x p_bar
 rect nwell $left [expr {$p_bar - 0.5}] [expr {[dict get $switch right] - 0.25}] $vdd_top
-lassign [dict get $switch bbox] bx1 by1 bx2 by2
 rect nwell [expr {[strip_x $switch] - 0.6}] [expr {$strip_bottom - 0.45}] [expr {[dict get $switch right] - 0.25}] $vdd_top
 foreach d [list $mp1 $mp2] {
     lassign [dict get $d top] x y

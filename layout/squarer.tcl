@@ -76,7 +76,7 @@ set right [expr {[dict get $mn2 right] + 0.6}]
 set vss_y [expr {[lindex [dict get $mn1 bottom] 1] - 1.0}]
 set vdd_y [expr {[lindex [dict get $mp1 top] 1] + 1.0}]
 
-# supplies; taps stop short of the edges so that the well ends on them
+# supplies; taps stop 0.2 short of the edges, so that the well around them ends on the edges
 tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss_y
 tap n [expr {$left + 0.2}] [expr {$right - 0.2}] $vdd_y
 hwire m1 $vss_y $left $right 0.5
