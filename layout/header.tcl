@@ -8,10 +8,10 @@ set device_dir $out_dir/devices
 set switch_w 240.0
 set switch_l 0.25
 set switch_nf 24
-set decap_w 50.0
+set decap_w 30.0
 set decap_l 4.0
-set decap_nf 5
-set decap_count 12
+set decap_nf 3
+set decap_count 20
 set upper_count 6
 set mn1_w 0.42
 set mn1_l 0.15
@@ -26,7 +26,8 @@ set vdd_w 1.0
 set vss_w 1.0
 set vddv_w 2.0
 set gap 0.8
-set decap_gap 0.8
+set decap_gap 0.7
+set well_gap 1.2
 
 file mkdir $device_dir
 cellname rename (UNNAMED) $top
@@ -100,7 +101,7 @@ set mn2 [mos mn2 sky130_fd_pr__nfet_01v8 [list 0 [strip_x $mp2] [expr {$n_bottom
 # upper decoupling row east of the switch; its gate bar is 0.36 tall, starts 0.16 over the
 # diffusion and keeps 0.14 from the vdd rail, and the contact strips start 0.06 inside
 set decap_top [expr {$vdd_y - $vdd_w / 2.0 - 0.14 - 0.36 - 0.16 - 0.06}]
-set x [expr {[lindex [dict get $switch strips] end] + 2.0}]
+set x [expr {[lindex [dict get $switch strips] end] + $well_gap}]
 set decaps {}
 for {set i 1} {$i <= $upper_count} {incr i} {
     set d [decap decap$i $x $decap_top top $vss_y]
@@ -109,30 +110,45 @@ for {set i 1} {$i <= $upper_count} {incr i} {
 }
 set last_x [dict get [lindex $decaps end] last]
 
-# lower row under the vss rail, ending with the upper one, gate bars in the vddv rail
-set pitch [expr {[dict get [lindex $decaps 1] first] - [dict get [lindex $decaps 0] first]}]
-set lower_count [expr {$decap_count - $upper_count}]
-set x [expr {[dict get [lindex $decaps end] first] - ($lower_count - 1) * $pitch}]
-set lower_top [expr {$vss_y - 0.5 - 0.06}]
-for {set i [expr {$upper_count + 1}]} {$i <= $decap_count} {incr i} {
-    set d [decap decap$i $x $lower_top bottom $vss_y]
-    lappend decaps $d
-    set x [expr {[dict get $d last] + $decap_gap}]
-}
-set lower_bar [dict get [lindex $decaps end] bar]
-set vddv_top [lindex $lower_bar 3]
-set vddv_y [expr {$vddv_top - $vddv_w / 2.0}]
-
 # cell edges
 set left [expr {[lindex [dict get $mp1 gate] 0] - 1.0}]
 set right [expr {$last_x + 1.0}]
+
+# middle and lower rows centred in the cell, strips up to their own vss rail and gate bars
+# below; the middle bars keep 0.14 from the second vss rail, the lower ones lie in the vddv rail
+set pitch [expr {[dict get [lindex $decaps 1] first] - [dict get [lindex $decaps 0] first]}]
+set row_count [expr {($decap_count - $upper_count) / 2}]
+set row_span [expr {($row_count - 1) * $pitch + [dict get [lindex $decaps 0] last] - [dict get [lindex $decaps 0] first]}]
+set row_x [expr {($left + $right - $row_span) / 2.0}]
+set rail_y $vss_y
+set index [expr {$upper_count + 1}]
+foreach row {middle lower} {
+    set x $row_x
+    set row_top [expr {$rail_y - $vss_w / 2.0 - 0.06}]
+    for {set i 0} {$i < $row_count} {incr i} {
+        set d [decap decap$index $x $row_top bottom $rail_y]
+        lappend decaps $d
+        set x [expr {[dict get $d last] + $decap_gap}]
+        incr index
+    }
+    set row_bar [dict get [lindex $decaps end] bar]
+    if {$row eq "middle"} {
+        set middle_last [dict get [lindex $decaps end] last]
+        set vss2_y [expr {[lindex $row_bar 1] - 0.14 - $vss_w / 2.0}]
+        set rail_y $vss2_y
+    }
+}
+set vddv_top [lindex $row_bar 3]
+set vddv_y [expr {$vddv_top - $vddv_w / 2.0}]
 set bottom [expr {$vddv_top - $vddv_w}]
 
 # supplies
 tap n [expr {$left + 0.2}] [expr {$right - 0.2}] $vdd_y
 tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss_y
+tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss2_y
 hwire m1 $vdd_y $left $right $vdd_w
 hwire m1 $vss_y $left $right $vss_w
+hwire m1 $vss2_y $left $right $vss_w
 set vdd_top [expr {$vdd_y + $vdd_w / 2.0}]
 rect nwell $left [expr {$vdd_y - 0.205 - 0.18}] $right $vdd_top
 lassign [dict get $mp2 bottom] x p_bar
@@ -146,6 +162,10 @@ foreach d [list $mn1 $mn2] {
     lassign [dict get $d bottom] x y
     vwire m1 $x $vss_y $y 0.5
 }
+
+# both vss rails joined at each end, beside the middle row
+rect m1 $left $vss2_y [expr {$row_x - 0.4}] $vss_y
+rect m1 [expr {$middle_last + 0.4}] $vss2_y $right $vss_y
 
 # vddv rail on metal1 and metal2, tied along its length
 hwire m1 $vddv_y $left $right $vddv_w
@@ -180,14 +200,15 @@ foreach sx [dict get $switch strips] {
     incr index
 }
 
-# upper gate bars to the plate
-foreach d [lrange $decaps 0 [expr {$upper_count - 1}]] {
+# upper and middle gate bars to the plate, which also spans the middle row's west end
+foreach d [lrange $decaps 0 [expr {$upper_count + $row_count - 1}]] {
     lassign [dict get $d bar] x1 y1 x2 y2
     rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.05}] [expr {$x2 - 0.1}] [expr {$y2 - 0.05}]
 }
 set plate_top [lindex [dict get [lindex $decaps 0] bar] 3]
 set plate_left [expr {[lindex [dict get $switch strips] 1] - 0.3}]
 rect m2 $plate_left $bottom $right $plate_top
+rect m2 $row_x $bottom $plate_left $vss_y
 
 # sleep from the west edge to the first gates
 lassign [dict get $mn1 gate] gx
