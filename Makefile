@@ -1,18 +1,30 @@
 IVERILOG ?= iverilog
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 COSIM_DIR := build/cosim
 CONFIG := signoff/stillpulse.toml
 CROSSINGS := sf,fs,sf_low_cold,fs_high_hot,ff_high_hot_slow_passives,ss_low_cold_fast_passives,ff_low_hot_fast_passives,ss_high_cold_slow_passives
 JOBS ?= 4
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /usr/bin/python3
 LAYOUT_DIR := build/layout
-DRAWN := ladder delay_pair
+LEAVES := squarer delay_pair ladder oneshot taps shaper header
 PLOTS ?= doc
 
-.PHONY: all cosim layout picture plots test seq typical crossings flow signoff clean
+# signoff runs the testbenches' measurements as python3, which must find the packages below
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim layout
+.PHONY: all setup cosim layout picture plots test seq typical crossings flow signoff clean
+
+all: setup cosim layout
+
+# the python packages that the measurements, tests and plots import
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check "numpy>=1.24" "pytest>=7" "matplotlib>=3.6"
+	touch $@
 
 cosim: $(COSIM_DIR)/sequencer.vvp
 
@@ -21,47 +33,51 @@ $(COSIM_DIR)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -s sequencer -o $@ $<
 
-layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+layout: $(LAYOUT_DIR)/channel.gds
 
 # a script error or a magic drc error leaves no gds behind
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/drawing.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/$*.log 2>&1 < /dev/null
 	test -f $@
 
-# the drawn core, delay pair left of the ladder
+# the channel reads its leaves' gds
+$(LAYOUT_DIR)/channel.gds: $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
+
+# the drawn channel, and the drawn core alone
 picture: layout
+	$(PYTHON_EXE) layout/render.py doc/channel.png $(LAYOUT_DIR)/channel.gds
 	$(PYTHON_EXE) layout/render.py doc/core.png $(LAYOUT_DIR)/delay_pair.gds $(LAYOUT_DIR)/ladder.gds
 
 # the datasheet's curves and table of rows from the records of the last signoff run
 RUN ?= the last signoff run
-plots:
+plots: setup
 	mkdir -p $(PLOTS)
 	$(PYTHON) -m stillpulse.plots build/signoff/stillpulse/spec $(PLOTS)
 	$(PYTHON) -m stillpulse.datasheet signoff/stillpulse.limits.toml build/signoff/stillpulse/spec/values.csv "$(RUN)" > $(PLOTS)/figures.rst
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test
-seq:
+seq: setup
 	$(PYTHON) -m stillpulse.seq --strict build/seq
 
 # the whole channel at the typical corner, sequencer in d_cosim
-typical: cosim
+typical: setup cosim layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 
 # each block's shortest testbench once at every crossing, recorded in doc/design_notes.rst
-crossings: cosim layout
+crossings: setup cosim layout
 	signoff sim signoff/crossings.toml delay ladder pulse standby --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the sequencer through the kit's OpenROAD flow, as the flow testbench runs it
-flow:
+flow: setup
 	flow/run.sh build/flow
 
-signoff: cosim layout
+signoff: setup cosim layout
 	signoff run $(CONFIG)
 
 clean:

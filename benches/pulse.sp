@@ -21,16 +21,15 @@ Xoneshot delayed arm pulse vddv 0 oneshot
 Xtaps pulse tap_a tap_b tap_c tap_d tap_e vddv 0 taps
 Xshaper tap_a tap_b tap_c tap_d tap_e arm out vddv vref 0 shaper
 
-* wire loads as in the channel
-Cwire_delayed delayed 0 1f
-Cwire_pulse pulse 0 1f
-Cwire_arm arm 0 2f
-Cwire_tap_a tap_a 0 2f
-Cwire_tap_b tap_b 0 2f
-Cwire_tap_c tap_c 0 2f
-Cwire_tap_d tap_d 0 2f
-Cwire_tap_e tap_e 0 2f
-Cwire_vddv vddv 0 20f
+* wires between the blocks, as the drawn channel's extraction gives them
+Cwire_delayed delayed 0 2f
+Cwire_pulse pulse 0 0.05f
+Cwire_arm arm 0 6.2f
+Cwire_tap_a tap_a 0 0.12f
+Cwire_tap_b tap_b 0 0.13f
+Cwire_tap_c tap_c 0 0.13f
+Cwire_tap_d tap_d 0 0.13f
+Cwire_tap_e tap_e 0 0.15f
 
 * loaded port
 Rport out 0 50

@@ -8,7 +8,7 @@ XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=4.3 L=0.5 nf=4 ad=0.6235 as=0.9352 pd=5.46 ps=8.19 $ about 18 ff of gate, centres the full scale between ss_cold and ff_hot
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=3.9 L=0.5 nf=4 ad=0.5655 as=0.8483 pd=5.06 ps=7.59 $ about 16 ff of gate, centres the full scale between ss_cold and ff_hot on the drawn channel
 
 * output stage
 * Both devices are wide because a slow out edge at the long codes meets the oneshot's threshold

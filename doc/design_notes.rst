@@ -4,7 +4,7 @@ Design notes
 Each entry is a failure met while designing the channel, with its cause and the fix. Each figure
 names its testbench and whether it comes from the schematic, with estimated wire loads, or from
 the extracted layout. Entries for the first cut come first in each section, and the later ones
-record the crossings and the drawn core.
+record the crossings, the drawn core and the drawn channel.
 
 Programmable delay
 ------------------
@@ -410,6 +410,205 @@ steps at DC, which miss 0.5 LSB at six crossings (up to 1.08 LSB at ss_low_cold_
 as they do at tt and ss_cold. That is the balance described under the programmable delay, not a
 miss of the delay itself. The whole channel at the crossings is judged by
 ``signoff/crossings.toml`` in CI.
+
+Drawn leaves and channel
+------------------------
+
+Each leaf was drawn from the kit's generators at its schematic sizes and lost its estimated wire
+loads. The figures below come from each leaf's own configuration (``signoff run
+signoff/LEAF.toml``, extracted) unless they name another run.
+
+Squarer metal1 gaps
+   A separate track for ``mid`` between the drain bars left metal1 gaps of 0.09 and 0.13 um. The
+   track now runs along the drain bar's own height.
+
+Squarer over its delay budget once drawn
+   ``squarer_delay`` reads 70.9 ps at tt on the extraction against 59.2 ps on the schematic and
+   the plan's 40 ps. With the extracted capacitors removed it returns to 59.2 ps, so the wiring
+   takes all 12 ps, most of it on ``mid`` (1.9 fF against the 0.3 fF estimated). Joining each
+   nmos gate to its pmos gate in poly took 0.2 fF off ``mid`` and 1 ps off the delay. The row
+   stays pending. The squarer's delay is a fixed offset before the ladder and moves no delay
+   row, and its output edge (45.0 ps at tt, 59.7 ps at ss_cold) is faster than the trigger's.
+
+Header decoupling at the wrong scale
+   The generator saved an nfet of W 10 um and L 4 um with gate contacts on both sides without a
+   ``magscale`` line, in 10 nm units, while ``device`` reads 5 nm units. The instances drawn are
+   saved at 5 nm, and the header's script stops on any other scale.
+
+Header diffusion beside its tap
+   The lower decoupling row lay 0.245 um from the vss tap against the 0.27 um of diff/tap.3. The
+   row was lowered 0.05 um.
+
+Header rail partly charged at the start
+   At ss_cold the asleep operating point left ``vddv`` at 0.29 V, above the 10% point, which hid
+   the start of the ramp on the ``header`` testbench. The testbench starts the rail discharged,
+   as at power-up.
+
+Header strip longer than the channel
+   The first strip was 154.8 um long, in two rows beside and under the switch, against a channel
+   about 115 um wide. It was refolded into three rows of twenty equal decoupling instances
+   (W 30 um, L 4 um, three fingers), 102.1 um by 37.0 um. Its rows did not move (ramp 2.80 ns,
+   settle 6.55 ns and drop 3.0 mV at tt), and a side run of the header alone with wire
+   resistance extracted gave an average drop of 4.19 mV, against 4.67 mV for the first strip.
+
+Header leakage doubled on the extraction
+   ``leakage`` reads 0.093 nA at ff_hot on the extraction against 0.048 nA on the schematic.
+   Removing the wiring capacitance or the large vss junction left 0.088 nA, so the cause was not
+   found. It is far under the 160 nA budget, and ``standby`` on the extracted channel reads
+   0.115 nA.
+
+Oneshot rules around its capacitor
+   The pull-up's vss via sat too close to the MIM (capm.8), and the ``vx`` landing pad on metal3
+   lay 0.35 um from the plate against 1.34 um (capm.11). The capacitor was moved over the stack
+   and its plate 1.6 um under the ``vx`` track.
+
+Oneshot stack shorted to ``arm``
+   LVS found ``n1`` and ``n2`` on ``arm``, because the stack's joints ran along the top bars across
+   the middle device's gate pickup. The joints now sit at mid height and the stack devices are
+   flipped so that their shared strips face each other.
+
+Pins off the cell edge
+   The n-well and tap implants reached 0.2 um past the rails, so the pins of the oneshot and the
+   tap chain did not touch their cells' outlines. The tap rows stop 0.2 um short of the side
+   edges, and metal1 rails run edge to edge.
+
+Oneshot pulse and tap spacing over their budgets once drawn
+   On the extractions the oneshot's pulse is 114.1 ps wide at tt (88.0 ps on the schematic) and
+   the tap spacing 116.4 ps (91.7 ps on the schematic), against the plan's 75 to 90 ps. ``vx``
+   and ``fire_n`` carry 5.7 and 3.6 fF, and neighbouring drain and source strips of the tap
+   cells about 0.15 fF for each micrometre of finger width. Side runs on copies of the extracted tap chain gave
+   92 ps with every extracted capacitor removed, 104 ps with cells b to e 1.5 times wider and
+   106 ps with no pre-driver loads, and a 2.0 um ``vx`` capacitor left the pulse 106 ps wide.
+   Pulse and spacing grew together, so the pulse still matches the lobe spacing, and both rows
+   stay pending. The spacing from tap a to tap b is the longest at every corner on the schematic
+   too (14.8% spread at tt), because tap a is a 2 to 1 inverter that keeps the amplitude.
+
+Fixed pulse widths on the block testbenches
+   An 85 ps input pulse did not pass tap b at ss_cold on the ``taps`` testbench, even on the
+   schematic, and the ``shaper`` testbench driven at an 85 ps spacing gave 26.3 mVpp at ss_cold,
+   because at ss_cold the drawn chain runs at 159 ps a tap. Both testbenches now take, at each
+   corner, the width and spacing that the drawn oneshot and tap chain give there. The shaper then
+   gives 214.1, 149.2 and 233.4 mVpp at tt, ss_cold and ff_hot.
+
+Shaper wells and capacitor rules
+   The pfet generators each drew their own n-well, too close together (nwell.2a), so one n-well
+   covers the pmos row. Neighbouring units' separate bottom plates broke capm.11, so all sixteen
+   sit on one metal3 slab, which is ``out``. The generator's via strip on the bottom plate forced a
+   wide pitch under capm.5, so the units are turned with the strip facing south, at a 3.0 um
+   pitch. Risers that ended exactly at a track's end left 0.15 um metal3 notches, so each riser
+   overlaps its track by half a width.
+
+Shaper keeper on vss
+   LVS found ``lobe_e`` on vss, because the east head of keeper e touched the strap that joins the
+   inner tap row to the south rail. The keeper sits 1.2 um from the east edge and joins its node
+   on metal2.
+
+Shaper drive nodes
+   Once drawn, the drive nodes carry 2.7 to 8.4 fF against 0.3 fF estimated, mostly the drain
+   strips beside the source strips, and the single-unit lobes a and e carry about 1.45 times the
+   wiring per unit of b and d. Lobe c's bus adds about 0.9 fF of coupling to ``out`` beyond its
+   units, about 1.4% of its weight.
+
+Wells of neighbouring leaves
+   With 1.0 um between neighbours, the n-wells of the pair and the ladder, and of the oneshot and
+   the tap chain, lay under the 1.27 um of nwell.2a. The gaps are 1.3 um, and the pair, which
+   stands on the oneshot, shares one well with it across the seam.
+
+``out`` on the east vss spine
+   LVS found ``out`` on vss, because its metal3 run from the shaper touched the east vss spine. The
+   spines stand 2.5 um east of the easternmost leaf, and ``out`` crosses them on metal4.
+
+``delayed`` over its budget
+   With the pair upright and a metal3 column, the wire from the pair's output to the oneshot's
+   input carried 2.5 fF against the plan's 2 fF. The pair is now upside down, so its output lies
+   nearest the oneshot, it stands on the oneshot, and the column runs on metal4, which gives
+   1.99 fF.
+
+Full scale over 300 ps at ss_cold on the drawn channel
+   With every leaf and the wires between them extracted, ``sweep`` gave 301.4 ps at ss_cold and
+   158.3 ps at ff_hot, against 291.5 and 154.9 ps with only the core drawn. The drawn oneshot
+   input and ``delayed`` load the pair's output, whose slow edge at the long codes meets the
+   oneshot's threshold later. The stage load went from W 4.3 um to 3.9 um, which gives 291.6 and
+   152.9 ps.
+
+Figures moved by the drawn channel
+   Against the last run with only the core drawn, ``signoff run signoff/stillpulse.toml`` and
+   ``signoff/crossings.toml`` on the extracted channel moved these worst figures by more than a
+   tenth of their margins. Amplitude fell from 178.2 to 157.0 mVpp at ss_cold (136.1 mVpp at ss
+   1.62 V 0 C with low passives, from 155.9), bandwidth from 3.13 to 2.50 GHz at ss_cold, and the
+   low band from 34.0 to 24.1 dB at ss_cold (26.2 dB at the worst crossing, from 30.9), because
+   the drawn oneshot, tap chain and shaper are slower: the tap spacing at tt went from 95 to
+   116 ps, and the shaper's drive nodes carry 2.7 to 8.4 fF. On ``pulse`` at ss_cold the low band
+   reads 25.1 dB with all three drawn, and 29.0 dB with either the tap chain or the shaper taken
+   back to its schematic, so each takes about 4 dB. The full scale at ff_hot fell from 154.9 to
+   152.9 ps, from the re-centring above. DNL in the mismatch run fell from 0.31 to 0.28 LSB and
+   INL from 0.45 to 0.39 LSB. The samples are not comparable draw for draw, because the netlist
+   that each fixed seed draws onto is now the flat extraction, and no run separated that from a
+   change of the circuit. The model's worst difference rose from 7.56 to
+   7.82% of full scale at ff_cold.
+
+Wire budgets on the drawn channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is the sum of the capacitors on one net in the channel's flat extraction (``signoff
+extract signoff/channel.toml channel``), less the same sum in each leaf's own extraction, so it
+is the wire drawn between the leaves. The net totals include every leaf's internal wiring and
+the devices' contact strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Between leaves (fF)
+     - Net total (fF)
+     - Budget
+   * - ``delayed``
+     - 1.99
+     - 10.99
+     - 2 fF
+   * - ``pulse``
+     - 0.05
+     - 4.71
+     - 3 fF
+   * - ``tap_a`` to ``tap_e``
+     - 0.12, 0.13, 0.13, 0.13, 0.15
+     - 6.08, 8.85, 8.98, 8.55, 8.25
+     - 3 fF each, equal within 10%
+   * - ``out``
+     - 1.21
+     - 21.70, 10.15 of it to vss
+     - 10 fF
+   * - ``src``
+     - 0.12
+     - 6.63
+     - none beyond the ladder's
+   * - ``squared``
+     - 0.26
+     - 4.91
+     - none
+   * - ``arm``
+     - 6.21
+     - 27.64
+     - the dip below
+
+The wires between leaves meet their budgets. Counting each leaf's wiring too, the tap nets carry
+about 3.6 to 3.9 fF of routing (0.7 to 1.0 fF in the tap chain, 2.8 to 2.9 fF at the shaper's
+inputs, which are evened to within 5.4% by folded tails, and 0.1 fF between), over the 3 fF
+budget, and their totals differ by up to 48%, because the drivers' and loads' contact strips
+follow their widths (tap a's are the smallest). ``out`` carries 10.15 fF to vss, at its budget, and
+11.5 fF to the lobe nodes, most of it each unit's own top plate over its bottom plate, which the
+extraction adds to the MIM model. The extraction is of capacitance only, so the drop on ``vddv``
+at the shaper during a pulse is not simulated with wire resistance. The header alone with its
+wire resistance extracted gave 4.19 mV on average at tt.
+
+``arm`` at the oneshot
+~~~~~~~~~~~~~~~~~~~~~~
+
+``channel`` prints ``arm_dip_mv``, the largest fall of ``arm`` under its level from the first
+armed trigger to 3 ns after the last, on the extracted channel. The extraction has no wire
+resistance, so ``arm`` is one node and its dip at the oneshot is the dip of the net. It reads
+56.3 mV at tt, 44.3 to 45.8 mV at the slow corners and 68.5 to 70.1 mV at the fast ones, under a
+tenth of the supply at every corner (``signoff sim`` on ``channel``, before the full run).
 
 Open points
 -----------

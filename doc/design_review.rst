@@ -336,3 +336,67 @@ reviewer's, and the last column names the run that now covers each fix.
        100 C, and its figures are the worst of the four. The kit has no view at 0 C, 70 C or
        1.98 V.
      - ``flow`` and the tests of its reader.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The drawn ladder and delay pair with their extractions, the rebuilt shaper, the model, the
+``sweep`` and ``channel`` records at tt, ss_cold and ff_cold, the design notes and the pending list
+were read by one reviewer, who also ran ``sweep`` with the core extracted at the kit's mixed
+passive corners, where resistors and capacitors move apart. The runs were repeated with the same
+figures. R16 to R18 are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - serious
+     - Full scale 146.2 ps at ff, 1.98 V, 70 C with low resistors and high capacitors, and
+       303.2 ps at ss, 1.62 V, 0 C with high resistors and low capacitors, against 150 to 300.
+       The spread of 2.07 to 1 is wider than the window. The full scale is a res_high_po
+       resistance times an nfet gate load, less the charge that ``src`` draws from the stage
+       through the group-8 bridge and the bypassed poly, which follows the capacitor corner.
+     - Open. The charge drawn through ``src`` must be small against the stage load, or the
+       elements that cancel each other must be of one kind, so that the full scale follows one
+       product of a resistor and a capacitor.
+     - Not covered yet. ``fullscale`` on ``sweep`` at the mixed passive corners, to be added to
+       ``signoff/crossings.toml``.
+   * - R17
+     - serious
+     - INL 1.08 LSB at ff, 1.98 V, 0 C with low resistors and high capacitors, with steps
+       averaging 8.8 ps below code 8 and 11.8 ps above. The group bridges even the 7 to 8 step
+       by steepening every step above it, by a ratio of MIM to gate capacitance, two elements
+       that follow different corners.
+     - Open. Steps that rest on no balance between unlike elements.
+     - Not covered yet. ``inl`` on ``sweep`` at every corner, crossing and mixed passive corner,
+       on the extracted channel.
+   * - R18
+     - serious
+     - The model misses the transistors by 7.56% of full scale at ff_cold, 7.02% at ff_hot and
+       5.09% at tt, worst at code 7, against 5%, because its delay is linear in one resistance
+       per code while the stage also loses the charge that the ladder's capacitances take as it
+       falls, about the ladder's input time constant.
+     - Open. A model that carries the ladder's input time constant, with every parameter from
+       block runs at the same corner.
+     - ``model_agreement`` on ``model``, which stays pending.
+   * - R19
+     - minor
+     - On a fresh clone ``make typical`` stopped at once, because the target built the sequencer
+       but not the drawn cells that the configuration names.
+     - Every make target that simulates builds the Python packages, the sequencer and every
+       drawn cell first, and README's Use section opens with ``make typical`` and ``make test``.
+     - Both commands run on a fresh clone of the repository, and CI runs ``make all`` and
+       ``make test`` from a clean clone.
+   * - R20
+     - minor
+     - ``arm`` dipped 105 to 126 mV at every pulse on ``channel``, from the shaper's hold gates
+       and the oneshot's NAND input on one buffered net. The drawn channel adds the wire across
+       the blocks.
+     - The dip is printed as ``arm_dip_mv`` on ``channel``, read on the extracted channel.
+     - ``channel`` at every corner and crossing on the extracted channel.

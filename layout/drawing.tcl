@@ -204,6 +204,18 @@ proc tap {kind x1 x2 y} {
     hwire m1 $y $x1 $x2 0.5
 }
 
+# The tap rows stop 0.2 um short of the side edges, so that their implants and the nwell
+# around them stay inside the cell, and metal1 carries the rails from edge to edge. The south
+# edge is the edge of the p tap's implant, which rails returns.
+proc rails {left right vss_y vdd_y well_bottom} {
+    tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss_y
+    tap n [expr {$left + 0.2}] [expr {$right - 0.2}] $vdd_y
+    hwire m1 $vss_y $left $right 0.5
+    hwire m1 $vdd_y $left $right 0.5
+    rect nwell $left $well_bottom $right [expr {$vdd_y + 0.6}]
+    return [expr {$vss_y - 0.33}]
+}
+
 # magic's own rules, then the gds; an error leaves no gds behind
 proc finish {top out_dir} {
     select top cell

@@ -1,4 +1,4 @@
-# drawn with the kit's device generators, run by make build/layout/oneshot.gds
+# drawn with the kit's device generators, run by make layout
 
 set top oneshot
 set out_dir build/layout
@@ -32,18 +32,6 @@ load $top
 snap internal
 
 source [file join [file dirname [info script]] drawing.tcl]
-
-# The tap rows stop 0.2 um short of the side edges, so that their implants and the nwell
-# around them stay inside the cell, and metal1 carries the rails from edge to edge. The south
-# edge is the edge of the p tap's implant.
-proc rails {left right vss_y vdd_y well_bottom} {
-    tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss_y
-    tap n [expr {$left + 0.2}] [expr {$right - 0.2}] $vdd_y
-    hwire m1 $vss_y $left $right 0.5
-    hwire m1 $vdd_y $left $right 0.5
-    rect nwell $left $well_bottom $right [expr {$vdd_y + 0.6}]
-    return [expr {$vss_y - 0.33}]
-}
 
 # channel tracks over the nmos strip tops
 proc track {index} {

@@ -40,7 +40,9 @@ def main(argv):
         view.load_layer_props(layers)
         view.max_hier()
         view.zoom_fit()
-        view.save_image(output, 1000, 500)
+        box = top.dbbox()
+        height = max(300, int(round(900 * box.height() / box.width())) + 100)
+        view.save_image(output, 1000, height)
 
 
 if __name__ == "__main__":

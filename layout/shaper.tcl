@@ -1,4 +1,4 @@
-# drawn with the kit's device generators, run by make build/layout/shaper.gds
+# drawn with the kit's device generators, run by make layout
 
 set top shaper
 set out_dir build/layout

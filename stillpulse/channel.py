@@ -9,6 +9,7 @@ from .record import (RecordError, falling_edges, print_figures, read_columns, re
                      rising_edges)
 
 COLUMNS = ["v(clk)", "v(rst_n)", "v(en)", "v(sleep)", "v(trig)", "v(out)", "i(vdd)"]
+ARM = "v(arm)"
 
 MIN_VPP = 60e-3
 # half an LSB at the smallest full scale that the delay rows allow (150 ps over 15 steps)
@@ -28,6 +29,9 @@ SLEEP_ALLOWANCE = 1e-9
 # The header's leakage grows about tenfold for each 90 mV that its gate sits under the rail,
 # so sleep must come within 2% of it.
 ASLEEP_LEVEL = 0.98
+# arm is read from the first armed trigger to this long after the last, which takes in its pulse
+ARM_TAIL = 3e-9
+ARMED_LEVEL = 0.9
 
 
 def sequence(enable, reset):
@@ -154,7 +158,19 @@ def sleep_errors(time, sleep, clock_edges, planned, vdd):
     return errors
 
 
-def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
+def arm_dip(time, arm, armed, vdd):
+    """Largest fall of arm under its median level while the channel is armed, in volts."""
+    held = arm[(time >= armed[0]) & (time <= armed[-1] + ARM_TAIL)]
+    if held.size == 0:
+        raise RecordError("no arm samples over the armed triggers")
+    level = np.median(held)
+    if level < ARMED_LEVEL * vdd:
+        raise RecordError(f"arm sits at {level:.3f} V over the armed triggers, "
+                          f"under {ARMED_LEVEL:.0%} of the supply")
+    return float(level - held.min())
+
+
+def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd, arm=None):
     threshold = 0.5 * vdd
     enable_time, clock_edges, planned_sleep, planned_arm = plan(
         time, clock, reset, enable, threshold)
@@ -203,6 +219,8 @@ def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd):
     }
     if first_good is not None:
         figures["wake_ns"] = (first_good - enable_time) * 1e9
+    if arm is not None:
+        figures["arm_dip_mv"] = arm_dip(time, arm, armed, vdd) * 1e3
     return figures
 
 
@@ -215,8 +233,8 @@ def main(argv):
         print("channel: no supply voltage (SIGNOFF_VDD or a second argument)", file=sys.stderr)
         return 1
     try:
-        columns = read_columns(path, COLUMNS)
-        figures = analyse(*columns, vdd)
+        *columns, arm = read_columns(path, COLUMNS + [ARM])
+        figures = analyse(*columns, vdd, arm=arm)
     except RecordError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

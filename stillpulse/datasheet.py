@@ -10,10 +10,10 @@ from .record import RecordError
 
 # where each bench's figures come from
 SOURCES = {
-    "sweep": "transistors: extracted core, other leaves schematic",
-    "channel": "transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim",
-    "standby": "transistors: extracted core, other leaves schematic",
-    "model": "model against transistors (extracted core, other leaves schematic)",
+    "sweep": "transistors: extracted channel",
+    "channel": "transistors: extracted channel, sequencer RTL in d_cosim",
+    "standby": "transistors: extracted channel",
+    "model": "model against transistors (extracted leaves)",
     "seq": "RTL in Icarus and Verilator, with the model",
     "flow": "routed layout from OpenROAD",
 }

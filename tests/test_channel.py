@@ -254,7 +254,8 @@ def test_record_without_a_clock_fails():
 def columns(record):
     time, clock, reset, enable, sleep, trigger, out, supply = record
     return time, {"v(clk)": clock, "v(rst_n)": reset, "v(en)": enable, "v(sleep)": sleep,
-                  "v(trig)": trigger, "v(out)": out, "i(Vdd)": supply}
+                  "v(arm)": arm_record({0: 0.1}), "v(trig)": trigger, "v(out)": out,
+                  "i(Vdd)": supply}
 
 
 def test_command_on_a_file(tmp_path, capsys):
@@ -264,6 +265,7 @@ def test_command_on_a_file(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "pulse_errors = 0" in printed
     assert "wake_ns = 36" in printed
+    assert "arm_dip_mv = 100" in printed
 
 
 def test_command_without_a_pulse_fails(tmp_path, capsys):
@@ -279,3 +281,43 @@ def test_command_without_a_pulse_fails(tmp_path, capsys):
 def test_command_fails_on_a_bad_file(case, capsys):
     assert channel.main(["channel", str(CASES / case), str(VDD)]) == 1
     assert "channel:" in capsys.readouterr().err
+
+
+def arm_record(dips, arm=(40.1e-9, 140.1e-9), stop=210e-9):
+    """arm high over its window, with a dip of the given depth 1.5 ns after chosen triggers."""
+    time = np.arange(0, stop, STEP)
+    level = ramp(time, arm[0]) - ramp(time, arm[1])
+    armed = [rise for rise in np.arange(5e-9, stop - 10e-9, 10e-9) if arm[0] < rise < arm[1]]
+    for index, depth in dips.items():
+        level -= depth * np.exp(-((time - armed[index] - LATENCY) / 50e-12) ** 2)
+    return level
+
+
+def test_arm_dip_read_at_the_pulse():
+    record = bench_record()
+    figures = channel.analyse(*record, VDD, arm=arm_record({0: 0.1, 4: 0.1}))
+    assert figures["arm_dip_mv"] == pytest.approx(100, abs=1)
+
+
+@pytest.mark.parametrize("dips", [{1: 0.15, 5: 0.08}, {1: 0.08, 5: 0.15}])
+def test_arm_dip_takes_the_deepest(dips):
+    figures = channel.analyse(*bench_record(), VDD, arm=arm_record(dips))
+    assert figures["arm_dip_mv"] == pytest.approx(150, abs=1.5)
+
+
+def test_arm_dip_after_the_last_armed_trigger():
+    figures = channel.analyse(*bench_record(), VDD, arm=arm_record({9: 0.12}))
+    assert figures["arm_dip_mv"] == pytest.approx(120, abs=1.2)
+
+
+def test_arm_that_never_rises_fails():
+    with pytest.raises(RecordError, match="arm sits"):
+        channel.analyse(*bench_record(), VDD, arm=arm_record({}) * 0)
+
+
+def test_command_without_arm_fails(tmp_path):
+    time, record = columns(bench_record())
+    del record["v(arm)"]
+    path = tmp_path / "channel.txt"
+    write_wrdata(path, time, record)
+    assert channel.main(["channel", str(path), str(VDD)]) == 1
