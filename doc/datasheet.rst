@@ -9,11 +9,12 @@ pulse is summed at the port from unit MIM capacitors, each driven rail to rail f
 delay chain. A synchronous sequencer powers the channel up for a burst of triggers and down after
 it, so the channel draws only leakage between bursts.
 
-.. figure:: core.png
+.. figure:: channel.png
    :width: 90%
 
-   The drawn core: the delay pair (left) and the common-centroid ladder (right), from
-   ``make picture``.
+   The drawn channel, from ``make picture``: the header strip along the north side, the ladder
+   and the delay pair (upside down) with the squarer, the oneshot and the tap chain, and the
+   shaper at the south side, with supply spines down both sides.
 
 Pins
 ----
@@ -143,20 +144,20 @@ Characteristics
 ---------------
 
 Every row of the specification is listed below with its worst figure over the five corners (or
-over the 30 fixed-seed mismatch samples at tt), the corner where it falls, and its source. The
-ladder and the delay pair are simulated from their extracted layouts. The squarer, one-shot, tap
-chain, shaper and header are simulated from their schematics, with estimated wire loads on their
-nets and on the nets between blocks, until the whole channel is drawn. Every figure of the
-table comes from one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and
-no figure of it comes from the model alone. The table is written by
+over the 30 fixed-seed mismatch samples at tt), the corner where it falls, and its source. Every
+block is drawn, and the testbenches of the rows simulate the whole channel's flat extraction,
+the wires between the blocks included, with the sequencer's kit buffers extracted from the
+kit's own layout. The extraction is of capacitance only. Every figure of the table comes from
+one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and no figure of it
+comes from the model alone. The table is written by
 ``python3 -m stillpulse.datasheet`` from that run's values, and the curves below are rendered by
-``python3 -m stillpulse.plots`` from its records (``make plots``). The picture of the core comes
+``python3 -m stillpulse.plots`` from its records (``make plots``). The picture of the channel comes
 from ``make picture``.
 
 .. include:: figures.rst
 
-One binding row is missed: the model's agreement with the transistors (7.56% of full scale at
-ff_cold against 5%), described under Model below. The stretch row on DNL is missed by 0.009 LSB
+One binding row is missed: the model's agreement with the transistors (7.82% of full scale at
+ff_cold against 5%), described under Model below. The stretch row on DNL is missed by 0.020 LSB
 at ff_cold, and the stretch row on amplitude is met. The mismatch rows take 30 fixed seeds at tt.
 The sequencer's rows come from its testbench (no corners) and from the flow, whose slacks are the
 worst over the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C and 100 C, with a
@@ -174,47 +175,47 @@ The figures at each corner, from the same run:
      - ff_cold
      - ff_hot
    * - full scale (ps)
-     - 188.9
-     - 291.5
-     - 240.7
-     - 162.1
-     - 154.9
+     - 188.4
+     - 291.6
+     - 240.8
+     - 159.8
+     - 152.9
    * - DNL (LSB)
+     - 0.22
      - 0.23
      - 0.23
-     - 0.23
+     - 0.27
      - 0.26
-     - 0.25
    * - INL (LSB)
-     - 0.36
-     - 0.39
-     - 0.39
-     - 0.86
-     - 0.77
+     - 0.33
+     - 0.40
+     - 0.40
+     - 0.85
+     - 0.78
    * - amplitude, worst code (mVpp)
-     - 228.8
-     - 178.2
-     - 180.8
-     - 257.5
-     - 241.7
+     - 209.0
+     - 157.0
+     - 163.7
+     - 235.5
+     - 229.4
    * - -10 dB bandwidth (GHz)
-     - 4.47
-     - 3.13
-     - 3.27
-     - 5.65
-     - 5.62
+     - 3.62
+     - 2.50
+     - 2.68
+     - 4.52
+     - 4.55
    * - content below 1 GHz under the peak (dB)
-     - 42.7
-     - 34.0
-     - 41.0
-     - 42.1
-     - 39.1
+     - 41.2
+     - 24.1
+     - 25.9
+     - 40.5
+     - 42.6
    * - enable to first in-spec pulse (ns)
+     - 35.5
+     - 35.9
+     - 35.9
      - 35.3
-     - 35.7
-     - 35.7
-     - 35.2
-     - 35.2
+     - 35.3
    * - pulse errors in a burst
      - 0
      - 0
@@ -222,7 +223,7 @@ The figures at each corner, from the same run:
      - 0
      - 0
    * - average power, code 8 (mW)
-     - 0.247
+     - 0.304
      -
      -
      -
@@ -232,18 +233,30 @@ The figures at each corner, from the same run:
      -
      -
      -
-     - 0.072
+     - 0.113
    * - model less transistors, worst code (% of full scale)
-     - 5.09
-     - 1.68
-     - 2.54
-     - 7.56
-     - 7.02
+     - 5.25
+     - 1.80
+     - 2.65
+     - 7.82
+     - 7.27
 
 Beyond the five corners the channel was run at eight crossings of process skew, supply,
-temperature and passives (``signoff/crossings.toml``, same CI run). Every row holds there except
-INL at ff, 1.98 V, 70 C with high passives (1.19 LSB), which the design notes record with three
-attempts.
+temperature and passives (``signoff/crossings.toml``, same CI run, extracted channel). Every row
+holds there except INL at ff, 1.98 V, 70 C with high passives (1.20 LSB), which the design notes
+record with three attempts.
+
+Stability and start-up
+----------------------
+
+The channel has no feedback amplifier and no self-biased block, so no stability or start-up row
+applies. The oneshot's only loop is its output discharging its own precharged node, and it fires
+once for each armed rising edge. ``function`` on ``channel`` shows this at every corner: it
+counts every armed trigger without one in-spec pulse and every loud 1 ns window outside 0.5 ns of
+each armed pulse, so a second firing is an error. The oneshot's own row ``firing_errors`` in
+``signoff/oneshot.toml`` counts every armed edge without exactly one pulse and every pulse while
+disarmed. Power-up from sleep is shown by ``wake`` on ``channel`` and by the header's own rows
+``ramp`` and ``settle`` in ``signoff/header.toml``.
 
 Delay
 -----
@@ -271,7 +284,7 @@ Pulse
 
 The pulse is the charge of unit MIM capacitors with weights 1, 4, 6, 4 and 1, driven rail to rail
 from five taps of alternating polarity, so it carries no net area at any P/N ratio. Its centre
-lies 441 ps after the delay pair's edge at tt (333 ps at ff_cold to 626 ps at ss_hot, from the
+lies 560 ps after the delay pair's edge at tt (424 ps at ff_cold to 800 ps at ss_cold, from the
 ``model`` testbench's pulse runs).
 
 Model
@@ -328,23 +341,23 @@ transistors, from the ``model`` testbench in the same CI run:
      - ff_cold
      - ff_hot
    * - t0 (ps)
-     - 223.8
-     - 314.2
-     - 316.5
-     - 166.0
-     - 172.9
+     - 234.6
+     - 329.3
+     - 331.1
+     - 175.0
+     - 181.8
    * - k (ps/kohm)
-     - 65.70
-     - 88.86
-     - 74.40
-     - 66.12
-     - 63.54
+     - 63.45
+     - 86.09
+     - 71.95
+     - 63.92
+     - 61.44
    * - R(0) (ohm)
-     - 358.7
-     - 411.5
-     - 495.6
-     - 275.3
-     - 332.3
+     - 358.5
+     - 411.2
+     - 495.3
+     - 275.1
+     - 332.1
    * - R(15) (ohm)
      - 3020
      - 3383
@@ -352,35 +365,35 @@ transistors, from the ``model`` testbench in the same CI run:
      - 2609
      - 2649
    * - amplitude (mVpp)
-     - 235.5
-     - 184.9
-     - 186.9
-     - 264.0
-     - 250.3
+     - 216.1
+     - 164.1
+     - 170.0
+     - 242.5
+     - 236.7
    * - latency (ps)
-     - 440.6
-     - 624.1
-     - 625.7
-     - 332.5
-     - 347.3
+     - 560.1
+     - 800.3
+     - 793.3
+     - 423.9
+     - 440.4
    * - rail settling (ns)
-     - 5.90
-     - 8.03
-     - 8.36
-     - 4.43
-     - 4.78
+     - 6.27
+     - 8.20
+     - 8.95
+     - 4.69
+     - 5.08
    * - wake-up, t_sync + SETTLE T_clk + t_rail (ns)
-     - 25.9
-     - 28.0
-     - 28.4
-     - 24.4
-     - 24.8
+     - 26.3
+     - 28.2
+     - 28.9
+     - 24.7
+     - 25.1
    * - model less transistors, worst code (% of full scale)
-     - 5.09
-     - 1.68
-     - 2.54
-     - 7.56
-     - 7.02
+     - 5.25
+     - 1.80
+     - 2.65
+     - 7.82
+     - 7.27
 
 The model meets its 5% at ss_cold and ss_hot and misses it at tt, ff_cold and ff_hot, always at
 code 7, where it reads long. The ladder's resistance is linear in the code, but the transistors'
@@ -390,7 +403,7 @@ were tried and are recorded in the design notes. Use the model for the sequencin
 delay's trend against code. For timing within one LSB, use the transistor figures.
 
 The model's wake-up counts one clock for the synchroniser, one for SETTLE and the rail's settling
-from ``sleep`` falling. The ``channel`` testbench's 35.2 to 35.7 ns adds the phase of ``en``
+from ``sleep`` falling. The ``channel`` testbench's 35.3 to 35.9 ns adds the phase of ``en``
 (0.5 ns after an edge there), the 5 ns from ``arm`` to the trigger and the pulse's latency.
 
 Sequencer timing
@@ -406,13 +419,13 @@ Sequencer timing
    * - ``sleep`` low to ``arm`` high
      - one clock (SETTLE)
    * - ``sleep`` low to ``vddv`` within 2% of ``vdd``
-     - 4.4 to 8.4 ns over the corners (``model``)
+     - 4.7 to 9.0 ns over the corners (``model``)
    * - ``en`` sampled low to ``arm`` low
      - one clock edge after the sampling edge
    * - ``arm`` low to ``sleep`` high
      - one clock (DRAIN)
    * - ``en`` to the first in-spec pulse, ``en`` 0.5 ns after an edge
-     - 35.2 to 35.7 ns over the corners (``channel``)
+     - 35.3 to 35.9 ns over the corners (``channel``)
 
 Logic sign-off
 --------------
@@ -438,9 +451,12 @@ Open items
 These are open, and ``signoff/pending`` lists them:
 
 * The model's agreement with the transistors misses 5% at tt, ff_cold and ff_hot (above).
-* The squarer, one-shot, tap chain, shaper and header are not drawn, and the whole channel is
-  not placed and wired. Until then their figures come from schematics with estimated wire loads.
 * The drawn ladder's own row (its resistance DNL at DC, 0.90 LSB at ss_cold against 0.5) and the
-  drawn delay pair's own row (full scale between two fixed kit ladders, 345 ps at ss_cold against
+  drawn delay pair's own row (full scale between two fixed kit ladders, 337 ps at ss_cold against
   300) are missed. The channel's delay rows are met.
-* INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB against 1.
+* INL at ff, 1.98 V, 70 C with high passives is 1.20 LSB against 1.
+* Four rows of the leaves' own configurations, taken from the plan's budgets, are missed on their
+  extractions: the squarer's delay (70.9 ps at tt against 40), the oneshot's pulse width
+  (114.1 ps at tt against 75 to 90), the tap spacing (116.4 ps at tt against 75 to 90) and its
+  spread (20.4% at ss_cold against 10%). The pulse still matches the lobe spacing, and the
+  channel's pulse rows are met.

@@ -606,19 +606,22 @@ wire resistance extracted gave 4.19 mV on average at tt.
 
 ``channel`` prints ``arm_dip_mv``, the largest fall of ``arm`` under its level from the first
 armed trigger to 3 ns after the last, on the extracted channel. The extraction has no wire
-resistance, so ``arm`` is one node and its dip at the oneshot is the dip of the net. It reads
-56.3 mV at tt, 44.3 to 45.8 mV at the slow corners and 68.5 to 70.1 mV at the fast ones, under a
-tenth of the supply at every corner (``signoff sim`` on ``channel``, before the full run).
+resistance, so ``arm`` is one node and its dip at the oneshot is the dip of the net. In the CI
+run on commit 90fe8fc it reads 55.6 mV at tt, 43.6 and 45.1 mV at ss_cold and ss_hot and 69.4 and
+67.7 mV at ff_cold and ff_hot, under a tenth of the supply at every corner. The review's 105 to
+126 mV was read on the schematic with estimated loads, by a reading that it does not define, so
+the two figures are not compared here.
 
 Open points
 -----------
 
 On the extracted core the ladder's ``src`` port carries 5.78 fF (2.95 fF of it to tap3, the fringe
 of the group-8 bridge, and 1.83 fF to vss), the delay pair's own ``src`` wiring 0.73 fF and the
-bit-3 switch drain about 2 fF by estimate, about 9 fF in all. The stage load is about 58 fF,
-estimated from gate areas and the 10.35 fF of extracted stage wiring, not from a run at 1 GHz.
-``src`` thus carries about 15% of the stage load, or about 5% counting only its capacitance to
-ground, against the plan's 10%.
+bit-3 switch drain about 2 fF by estimate, about 9 fF in all. The drawn channel adds 0.12 fF
+between the pair and the ladder. The stage load is about 56 fF with the load device at W 3.9 um,
+estimated from gate areas and the extracted stage wiring, not from a run at 1 GHz. ``src`` thus
+carries about 15% of the stage load, or about 5% counting only its capacitance to ground,
+against the plan's 10%.
 
 At wake-up the header charges the 19 pF of rail decoupling with a peak of 17.5 mA from ``vdd`` at
 ff_cold. Four channels waking together would draw about 70 mA in 2 ns. No row of this channel

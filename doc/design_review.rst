@@ -97,10 +97,10 @@ Second review
      - Only the leaves are drawn, so the wires between them (the taps to the shaper, the gated
        rail, the output) appear in no judged netlist. Every leaf can pass DRC and LVS while no
        layout of the whole channel exists.
-     - The channel keeps estimated wire loads on every net between blocks until a layout of the
-       whole channel, placing and wiring every leaf, is drawn, checked and extracted. The rows
-       are then judged on that extraction.
-     - Not built yet. The channel layout is on the pending list.
+     - The whole channel is drawn, placing and wiring every leaf, and checked and extracted. The
+       estimated wire loads are gone, and the rows are judged on the channel's flat extraction.
+     - DRC, LVS and extraction in ``signoff/channel.toml``, and every row of
+       ``signoff/stillpulse.toml`` and ``signoff/crossings.toml`` on the extraction.
 
 Review of the first cut
 -----------------------
@@ -255,8 +255,9 @@ cases below are the reviewer's; the last column says what simulation then showed
    * - S8
      - minor
      - ``out`` carries no estimated wire load inside the shaper, where 16 capacitor plates meet.
-     - ``Cwire_out`` (5 fF) is kept in the shaper alone.
-     - Reading.
+     - ``Cwire_out`` (5 fF) was kept in the shaper alone until the shaper was drawn. Its
+       extraction now carries ``out``'s wiring, 10.15 fF of it to vss in the drawn channel.
+     - The wire budgets in the design notes.
 
 Review of the sequencer, its testbenches, the flow and the model
 ----------------------------------------------------------------
@@ -391,12 +392,15 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
        but not the drawn cells that the configuration names.
      - Every make target that simulates builds the Python packages, the sequencer and every
        drawn cell first, and README's Use section opens with ``make typical`` and ``make test``.
-     - Both commands run on a fresh clone of the repository, and CI runs ``make all`` and
-       ``make test`` from a clean clone.
+     - ``make typical`` and ``make test`` run on a fresh clone with an empty HOME, and CI runs
+       ``make all`` and ``make test`` on a clean clone.
    * - R20
      - minor
      - ``arm`` dipped 105 to 126 mV at every pulse on ``channel``, from the shaper's hold gates
        and the oneshot's NAND input on one buffered net. The drawn channel adds the wire across
        the blocks.
-     - The dip is printed as ``arm_dip_mv`` on ``channel``, read on the extracted channel.
-     - ``channel`` at every corner and crossing on the extracted channel.
+     - The dip is printed as ``arm_dip_mv`` on ``channel``, read on the extracted channel, where
+       it lies 43.6 to 69.4 mV under its level over the five corners, under a tenth of the
+       supply, so no change was made. The extraction has no wire resistance, so the dip at the
+       oneshot is the dip of the whole net.
+     - ``channel`` at every corner on the extracted channel (CI run on commit 90fe8fc).

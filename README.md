@@ -26,37 +26,37 @@ it.
 The datasheet (`doc/datasheet.rst`) is the reference for every figure, with its curves, the
 figures at each corner and the model's parameters. The table below is its table of rows, written
 by `python3 -m stillpulse.datasheet` from the values of one `signoff run
-signoff/stillpulse.toml`. The ladder and the delay pair are drawn and simulated from their
-extracted layouts. The other blocks are still simulated from their schematics with estimated wire
-loads, and the nets between blocks carry estimated loads until the whole channel is drawn.
-`signoff` labels the channel's rows "met on the schematic" for that reason, and its note names
-the blocks that are not drawn.
+signoff/stillpulse.toml`. Every block is drawn, and every testbench of the rows simulates the
+whole channel's flat extraction, the wires between the blocks included. The sequencer's kit
+buffers are simulated from the kit's own layout of sky130_fd_sc_hd__buf_2, extracted. The block
+testbenches of the `model` row simulate the leaves' own extractions. The extraction is of
+capacitance only.
 
-Figures from the CI run of .ci/run on commit 3880f1b, on a clean clone with an empty HOME.
+Figures from the CI run of .ci/run on commit 90fe8fc, on a clean clone with an empty HOME.
 
 | Row | Figure | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| function_typical | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
-| function | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
-| wake | enable to the first in-spec pulse, sequencer in d_cosim | at most 50 ns | 35.7 | ss_cold | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
-| power | average supply power at 100 MHz repetition, mid-scale code | at most 1.2 mW | 0.2474 | tt | met | transistors: extracted core, other leaves schematic, sequencer RTL in d_cosim |
-| standby | channel supply current asleep, sequencer cells excluded | at most 200 nA | 0.07199 | ff_hot | met | transistors: extracted core, other leaves schematic |
-| dnl | delay DNL, endpoint fit, all 16 codes | at most 0.5 LSB | 0.2593 | ff_cold | met | transistors: extracted core, other leaves schematic |
-| inl | delay INL, endpoint fit, all 16 codes | at most 1 LSB | 0.8555 | ff_cold | met | transistors: extracted core, other leaves schematic |
-| dnl_mismatch | delay DNL in the fixed-seed mismatch run | at most 0.5 LSB | 0.3108 | tt sample 12 | met | transistors: extracted core, other leaves schematic |
-| inl_mismatch | delay INL in the fixed-seed mismatch run | at most 1 LSB | 0.4522 | tt sample 7 | met | transistors: extracted core, other leaves schematic |
-| fullscale | delay at code 15 less delay at code 0 | 150 to 300 ps | 154.9 to 291.5 | ff_hot, ss_cold | met | transistors: extracted core, other leaves schematic |
-| amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 178.2 | ss_cold | met | transistors: extracted core, other leaves schematic |
-| bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 3.131 | ss_cold | met | transistors: extracted core, other leaves schematic |
-| lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 34.04 | ss_cold | met | transistors: extracted core, other leaves schematic |
-| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 7.562 | ff_cold | missed | model against transistors (extracted core, other leaves schematic) |
+| function_typical | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| function | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| wake | enable to the first in-spec pulse, sequencer in d_cosim | at most 50 ns | 35.89 | ss_cold | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| power | average supply power at 100 MHz repetition, mid-scale code | at most 1.2 mW | 0.3041 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| standby | channel supply current asleep, sequencer cells excluded | at most 200 nA | 0.1133 | ff_hot | met | transistors: extracted channel |
+| dnl | delay DNL, endpoint fit, all 16 codes | at most 0.5 LSB | 0.2703 | ff_cold | met | transistors: extracted channel |
+| inl | delay INL, endpoint fit, all 16 codes | at most 1 LSB | 0.8539 | ff_cold | met | transistors: extracted channel |
+| dnl_mismatch | delay DNL in the fixed-seed mismatch run | at most 0.5 LSB | 0.2807 | tt sample 21 | met | transistors: extracted channel |
+| inl_mismatch | delay INL in the fixed-seed mismatch run | at most 1 LSB | 0.386 | tt sample 1 | met | transistors: extracted channel |
+| fullscale | delay at code 15 less delay at code 0 | 150 to 300 ps | 152.9 to 291.6 | ff_hot, ss_cold | met | transistors: extracted channel |
+| amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 157 | ss_cold | met | transistors: extracted channel |
+| bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 2.496 | ss_cold | met | transistors: extracted channel |
+| lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 24.08 | ss_cold | met | transistors: extracted channel |
+| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 7.824 | ff_cold | missed | model against transistors (extracted leaves) |
 | seq_bench | self-checking bench of the sequencer around the model, Icarus and Verilator | at most 0 failures | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | seq_reset | outputs still unknown after reset, in Icarus | at most 0 outputs | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | flow_violations | routing and DRC violations of the sequencer from the kit's stock OpenROAD flow | at most 0 violations | 0 | worst of four kit views | met | routed layout from OpenROAD |
 | setup_slack | worst setup slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 1.233 | worst of four kit views | met | routed layout from OpenROAD |
 | hold_slack | worst hold slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1019 | worst of four kit views | met | routed layout from OpenROAD |
-| amplitude_stretch | sweep.vpp_mv | at least 100 mV | 228.8 | tt | met (stretch) | transistors: extracted core, other leaves schematic |
-| dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.2593 | ff_cold | missed (stretch) | transistors: extracted core, other leaves schematic |
+| amplitude_stretch | sweep.vpp_mv | at least 100 mV | 209 | tt | met (stretch) | transistors: extracted channel |
+| dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.2703 | ff_cold | missed (stretch) | transistors: extracted channel |
 
 Every binding row is met except the model's agreement with the transistors, which misses 5% at
 tt, ff_cold and ff_hot. It stays in `signoff/pending` after four recorded attempts, and the
@@ -71,20 +71,20 @@ Beyond the five corners, `signoff/crossings.toml` runs `sweep` and `channel` at 
 both process skews at 1.8 V and 27 C, each skew with the supply and temperature that hurt it, and
 the slow and fast transistor corners with passives moved the other way, at both supply ends. Its
 rows hold the specification's limits. The figures come from `signoff run signoff/crossings.toml`
-in the same CI run, with the core extracted.
+in the same CI run, on the extracted channel.
 
 | crossing | full scale (ps) | DNL (LSB) | INL (LSB) | amplitude (mVpp) | bandwidth (GHz) | low band (dB) | pulse errors | wake (ns) |
 |---|---|---|---|---|---|---|---|---|
-| sf, 1.8 V, 27 C | 196.1 | 0.22 | 0.38 | 220.2 | 4.28 | 38.9 | 0 | 35.4 |
-| fs, 1.8 V, 27 C | 187.4 | 0.23 | 0.40 | 221.6 | 4.70 | 35.5 | 0 | 35.4 |
-| sf, 1.62 V, 0 C | 245.8 | 0.21 | 0.36 | 170.1 | 3.49 | 34.3 | 0 | 35.5 |
-| fs, 1.98 V, 70 C | 168.4 | 0.27 | 0.72 | 226.2 | 5.39 | 30.9 | 0 | 35.3 |
-| ff, 1.98 V, 70 C, high passives | 192.3 | 0.39 | 1.19 | 290.4 | 5.31 | 40.1 | 0 | 35.2 |
-| ss, 1.62 V, 0 C, low passives | 234.4 | 0.19 | 0.35 | 155.9 | 3.24 | 42.1 | 0 | 35.7 |
-| ff, 1.62 V, 70 C, low passives | 166.7 | 0.17 | 0.29 | 176.2 | 4.35 | 38.8 | 0 | 35.4 |
-| ss, 1.98 V, 0 C, high passives | 203.6 | 0.31 | 0.64 | 271.7 | 4.47 | 39.6 | 0 | 35.3 |
+| sf, 1.8 V, 27 C | 195.9 | 0.21 | 0.33 | 195.5 | 3.39 | 32.8 | 0 | 35.5 |
+| fs, 1.8 V, 27 C | 186.3 | 0.22 | 0.37 | 206.2 | 3.91 | 37.0 | 0 | 35.5 |
+| sf, 1.62 V, 0 C | 246.9 | 0.22 | 0.37 | 145.9 | 2.72 | 26.4 | 0 | 35.7 |
+| fs, 1.98 V, 70 C | 166.2 | 0.27 | 0.73 | 215.2 | 4.50 | 33.5 | 0 | 35.4 |
+| ff, 1.98 V, 70 C, high passives | 189.7 | 0.40 | 1.20 | 269.9 | 4.30 | 40.8 | 0 | 35.3 |
+| ss, 1.62 V, 0 C, low passives | 234.4 | 0.19 | 0.36 | 136.1 | 2.62 | 26.2 | 0 | 35.8 |
+| ff, 1.62 V, 70 C, low passives | 165.6 | 0.17 | 0.27 | 163.4 | 3.56 | 40.8 | 0 | 35.5 |
+| ss, 1.98 V, 0 C, high passives | 202.9 | 0.30 | 0.60 | 247.7 | 3.60 | 36.8 | 0 | 35.5 |
 
-Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.19 LSB against 1.
+Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.20 LSB against 1.
 It stays in `signoff/pending` after three recorded attempts. At fast transistors with slow
 passives the delay grows faster than the ladder resistance, so the lower eight steps are shorter
 than the upper eight, and the design notes give the attempts and the analysis.
@@ -92,47 +92,77 @@ than the upper eight, and the design notes give the attempts and the analysis.
 `make crossings` runs each block's shortest testbench (`delay`, `ladder`, `pulse` and
 `standby`) once at every crossing. Its last results are in the design notes.
 
-## The drawn core
+## The drawn channel
 
-![The drawn delay pair (left) and ladder (right)](doc/core.png)
+![The drawn channel](doc/channel.png)
+
+The channel's top cell (`layout/channel.tcl`) places the seven drawn leaves as subcells and
+wires them with straight wires, 111.8 um by 118.9 um. The shaper lies along the south side with
+`out` leaving at the east edge on metal4. The tap chain sits over it with each tap's pin straight
+above its pre-driver, so the five tap wires are alike, and the oneshot sits west of the tap chain
+with its `pulse` pin level. The ladder lies over the tap chain, upside down so that its code pins
+face north, and the delay pair, also upside down, stands on the oneshot beside the ladder's `src`
+end, which puts the pair's output nearest the oneshot's input. The squarer sits west of the pair.
+The header strip runs along the north side, and supply spines on metal3 carry `vss` and `vddv`
+down both sides and the ungated `vdd` to the shaper's arm inverter. `trig`, `d0` to `d3`, `sleep`,
+`arm` and `vdd` are labelled at the west edge, `out` at the east edge and `vss` at the south edge.
+`make layout` builds every leaf and then the channel into `build/layout/`, and `make picture`
+renders this picture and the core's.
 
 The ladder is one common-centroid row of 15 unit slots with a dummy unit at each end: group 1 in
 slot 8, group 2 in slots 4 and 12, group 4 in slots 2, 6, 10 and 14, and group 8 in the odd
 slots, so every group's centroid is the row's centre. Group 8's chain starts at slot 1, beside the
-delay pair's first NMOS and the bit-3 switch, so `src` has the shortest wire. The four group
-bridges (cap_mim_m3_1) lie over the row. `layout/ladder.tcl` and `layout/delay_pair.tcl` place the
-kit's device generators in Magic and wire them, and `make layout` writes `build/layout/`.
+bit-3 switch, so `src` has the shortest wire. The four group bridges (cap_mim_m3_1) lie over the
+row. The shaper's sixteen unit capacitors lie in one row on one bottom plate, which is `out`, with
+lobes b, c and d in mirrored pairs about its centre and the single units of a and e at its ends.
 
-Each drawn cell has its own configuration of kind analog, with DRC in Magic and KLayout, LVS in
-netgen, extraction and one row on that block alone. The figures below are from the extracted
-cells, in the same CI run as the results.
+Each drawn cell and the channel have their own configuration of kind analog, with DRC in Magic
+and KLayout, LVS in netgen, extraction and rows on that block alone. The figures below are from
+the extractions, in the same CI run as the results. The leaves' rows hold the plan's budgets.
 
-| configuration | DRC (Magic, KLayout) | LVS | row | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| `signoff/ladder.toml` | clean | match | resistance DNL at DC, at most 0.5 LSB | 0.59 | 0.90 | 0.44 | missed, pending |
-| `signoff/delay_pair.toml` | clean | match | full scale between two fixed kit ladders, 150 to 300 ps | 244.8 | 345.1 | 200.6 | missed, pending |
+| configuration | area (um2) | row | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| `signoff/squarer.toml` | 44.1 | delay from a 100 ps edge, at most 40 ps at tt | 70.9 | | | missed, pending |
+| | | output rise time, at most 80 ps | 45.0 | 59.7 | 40.1 | met |
+| `signoff/delay_pair.toml` | 265.6 | full scale between two fixed kit ladders, 150 to 300 ps | 238.9 | 336.9 | 195.8 | missed, pending |
+| `signoff/ladder.toml` | 1575 | resistance DNL at DC, at most 0.5 LSB | 0.59 | 0.90 | 0.44 | missed, pending |
+| `signoff/oneshot.toml` | 223.4 | pulses missed or extra, armed and disarmed, at most 0 | 0 | 0 | 0 | met |
+| | | pulse width, 75 to 90 ps at tt | 114.1 | | | missed, pending |
+| `signoff/taps.toml` | 885.0 | mean tap spacing, 75 to 90 ps at tt | 116.4 | | | missed, pending |
+| | | spread of the four spacings, at most 10% | 14.9 | 20.4 | 8.7 | missed, pending |
+| `signoff/shaper.toml` | 2263.6 | amplitude from stand-in taps, at least 60 mVpp | 214.1 | 149.2 | 233.4 | met |
+| `signoff/header.toml` | 3775.2 | rail ramp, at least 2 ns | 2.80 | 3.69 | 2.34 | met |
+| | | rail settled within 1%, at most 15 ns | 6.55 | 8.95 | 5.30 | met |
+| | | average drop under a pulsed load, at most 20 mV at tt | 3.00 | | | met |
+| | | leakage asleep, at most 160 nA at ff_hot | | | 0.093 | met |
+| `signoff/channel.toml` | 13292 | amplitude at code 8, at least 60 mVpp | 209.1 | 156.8 | 229.7 | met |
 
-The drawn ladder takes 1575 um2 and the delay pair 266 um2. The ladder's own row misses because
-its resistance steps at DC still rest on a balance: at code 7 the bit-3 switch sits seven units
-above ground and its raised on-resistance shortens the 7 to 8 step, which the charge drawn by the
-group bridges evens out in the transient. The delay pair's row misses because its two fixed
-resistors carry none of the ladder's node and bridge capacitance, which takes about a quarter off
-the full scale in the channel, where the pair is centred. The planted layout fault (the bit 1
-bypass switch on the tap3 bus) is caught by LVS in `signoff/ladder.toml`.
+Every configuration is clean in DRC (Magic and KLayout) and matches in LVS. The ladder's and the
+delay pair's rows miss for the reasons that `signoff/pending` gives. The oneshot's pulse and the
+tap spacing grew by about a quarter once drawn, together, so the pulse still matches the lobe
+spacing, and the squarer's delay is set mostly by the 100 ps trigger edge. The design notes
+record each block's failures while drawing, the extracted capacitance of every budgeted net
+against its budget, and the figures that the drawn channel moved.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Verilator 5, Yosys, OpenROAD with the
-OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy, Matplotlib
-and pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's
-sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
+On a fresh machine with the tools below, these two commands set the IP up and run it:
 
 ```
-make all        # builds the sequencer for ngspice's d_cosim and the drawn core
-make layout     # the drawn core alone, into build/layout/
-make picture    # renders doc/core.png from the drawn core
-make typical    # runs the whole channel at the typical corner and prints its figures
+make typical    # sets up build/venv, builds the sequencer and every drawn cell, and runs the whole channel at tt
 make test       # tests the measurement code
+```
+
+The project needs ngspice 45, Icarus Verilog, Verilator 5, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with venv, the sky130A
+PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose
+last line is SIGNOFF PASS is signed off. `make setup` installs NumPy, Matplotlib and pytest from
+PyPI into `build/venv`, and every target that runs Python or a testbench makes it first.
+
+```
+make all        # the Python packages, the sequencer for ngspice's d_cosim and every drawn cell
+make layout     # every leaf and then the channel, into build/layout/
+make picture    # renders doc/channel.png and doc/core.png from the drawn cells
 make seq        # the sequencer's testbench in Icarus and Verilator, its reset test and a netlist run
 make flow       # the sequencer through the OpenROAD flow, into build/flow/
 make crossings  # each block's shortest testbench once at every crossing
@@ -142,8 +172,11 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
-then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 9 minutes
-21 seconds on 8 cores (commit f34a448), and ended SIGNOFF OPEN on all four configurations.
+then prints `signoff/pending`. A whole CI run on a clean clone of commit 90fe8fc with an empty
+HOME took 13 minutes 19 seconds of wall time on 8 cores and 83.4 minutes of CPU time (4926 s of
+user and 80 s of system time, from `/usr/bin/time -v`), which is about 42 minutes on two cores. It
+ended SIGNOFF PASS on `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and
+SIGNOFF OPEN on the other seven configurations.
 
 ## Blocks
 
@@ -155,7 +188,7 @@ then prints `signoff/pending`. A whole CI run on a clean clone with an empty HOM
 | `oneshot` | precharged node with a MIM, a pseudo-NMOS NAND of trigger, node and `arm`, and an inverter, held off while `arm` is low |
 | `taps` | one inverter for tap a, then four three-inverter cells for taps b to e, alternating in polarity |
 | `shaper` | for each tap a pre-driver and a lobe driver at one fanout, into 1, 4, 6, 4 and 1 unit MIM capacitors (2 um by 2 um) on `out`; drive nodes held at their idle level while `arm` is low, and res_high_po keepers on the lobe nodes for the rail's ramp |
-| `header` | pfet power switch with MOS decoupling on `vddv` and a gate driver that ramps the rail in 2 ns or more |
+| `header` | pfet power switch (W 240 um, L 0.25 um) with 19 pF of MOS decoupling on `vddv` in twenty equal instances, and a gate driver that ramps the rail in 2 ns or more |
 
 ## Signals
 
@@ -186,16 +219,16 @@ clock later, and disarms and sleeps it after `en` falls.
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
-| `layout/` | the Magic Tcl scripts of the drawn cells, the drawing procedures they share, and the script that renders the picture |
+| `layout/` | the Magic Tcl script of each leaf and of the channel, the drawing procedures they share, and the script that renders the pictures |
 | `rtl/` | the sequencer |
 | `model/` | the channel's real-number model, the driver that steps it through the codes, and the block decks of the `model` testbench |
 | `tb/` | the sequencer's self-checking testbench and its reset test |
 | `flow/` | the script, settings and constraints that run the sequencer through the OpenROAD flow |
-| `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, `ladder` and `pair` for the drawn cells' own rows, `delay` and `pulse` for the blocks |
+| `benches/` | ngspice testbenches: `sweep`, `channel` and `standby` for the rows, one for each drawn cell's own rows (`squarer`, `pair`, `ladder`, `oneshot`, `taps`, `shaper`, `header` and `port` for the channel), `delay` and `pulse` for the blocks |
 | `stillpulse/` | the measurements that the testbenches run on their records, the command testbenches `model` and `seq`, the flow's figure reader, and the datasheet's table and curves |
 | `tests/` | tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet with its curves, the design review, the design notes and the picture of the core |
+| `doc/` | the datasheet with its curves, the design review, the design notes and the pictures of the channel and the core |
 
 ## Measurements
 
@@ -220,7 +253,9 @@ port outside 0.5 ns either side of each armed pulse's energy centroid, and each 
 which `sleep` at the header, from 1 ns after the edge, is not within 2% of the level that the
 table gives. The wake-up time runs from `en` to the energy centroid of the first in-spec pulse.
 The power is the channel's supply power over whole periods from the third armed trigger to the
-last.
+last. `arm_dip_mv` is the largest fall of `arm` under its median level from the first armed
+trigger to 3 ns after the last. It reads 43.6 to 69.4 mV over the five corners on the extracted
+channel, under a tenth of the supply.
 
 The `model` testbench runs at each corner. It takes the model's parameters from block runs on the
 same netlists as the rows, writes them into its run folder, runs the model in Icarus and
