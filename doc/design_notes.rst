@@ -467,6 +467,11 @@ Oneshot stack shorted to ``arm``
    the middle device's gate pickup. The joints now sit at mid height and the stack devices are
    flipped so that their shared strips face each other.
 
+Oneshot metal1 at its column pitch
+   At a 1.6 um pitch between device columns three metal1 gaps broke met1.2, and lowering the
+   ``pulse`` pin to meet the tap chain's broke it once more. Those steps are 1.7 to 1.75 um, and
+   both ``pulse`` pins stand 7.6 um over their cells' south edges.
+
 Pins off the cell edge
    The n-well and tap implants reached 0.2 um past the rails, so the pins of the oneshot and the
    tap chain did not touch their cells' outlines. The tap rows stop 0.2 um short of the side
@@ -495,8 +500,9 @@ Shaper wells and capacitor rules
    covers the pmos row. Neighbouring units' separate bottom plates broke capm.11, so all sixteen
    sit on one metal3 slab, which is ``out``. The generator's via strip on the bottom plate forced a
    wide pitch under capm.5, so the units are turned with the strip facing south, at a 3.0 um
-   pitch. Risers that ended exactly at a track's end left 0.15 um metal3 notches, so each riser
-   overlaps its track by half a width.
+   pitch. A hold gate's via pad lay 0.265 um from the ``arm_n`` track on metal3 (met3.2), so both
+   arm tracks run along the inner tap row. Risers that ended exactly at a track's end left
+   0.15 um metal3 notches, so each riser overlaps its track by half a width.
 
 Shaper keeper on vss
    LVS found ``lobe_e`` on vss, because the east head of keeper e touched the strap that joins the
@@ -532,8 +538,9 @@ Full scale over 300 ps at ss_cold on the drawn channel
    152.9 ps.
 
 Figures moved by the drawn channel
-   Against the last run with only the core drawn, ``signoff run signoff/stillpulse.toml`` and
-   ``signoff/crossings.toml`` on the extracted channel moved these worst figures by more than a
+   Against the last CI run with only the core drawn, the CI run on commit 90fe8fc (``signoff
+   run`` of ``signoff/stillpulse.toml`` and ``signoff/crossings.toml`` on the extracted channel)
+   moved these worst figures by more than a
    tenth of their margins. Amplitude fell from 178.2 to 157.0 mVpp at ss_cold (136.1 mVpp at ss
    1.62 V 0 C with low passives, from 155.9), bandwidth from 3.13 to 2.50 GHz at ss_cold, and the
    low band from 34.0 to 24.1 dB at ss_cold (26.2 dB at the worst crossing, from 30.9), because
@@ -551,8 +558,8 @@ Wire budgets on the drawn channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each figure is the sum of the capacitors on one net in the channel's flat extraction (``signoff
-extract signoff/channel.toml channel``), less the same sum in each leaf's own extraction, so it
-is the wire drawn between the leaves. The net totals include every leaf's internal wiring and
+extract signoff/channel.toml channel`` on the layout of commit 90fe8fc), less the same sum in each
+leaf's own extraction, so it is the wire drawn between the leaves. The net totals include every leaf's internal wiring and
 the devices' contact strips.
 
 .. list-table::

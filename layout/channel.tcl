@@ -107,12 +107,13 @@ place ladder [west taps] $y 1
 set y [expr {[mid_y [terminal ladder src]] - [rise delay_pair src 1]}]
 place delay_pair [expr {[west ladder] - $pin_gap - [width delay_pair]}] $y 1
 
+set y [expr {[mid_y [terminal delay_pair in]] - [rise squarer out]}]
+place squarer [expr {[west delay_pair] - $column_gap - [width squarer]}] $y
+
 # the pair stands on the oneshot, so their vdd rails meet and one well spans the seam
 set x1 [expr {max([west delay_pair], [west oneshot])}]
 set x2 [expr {min([east delay_pair], [east oneshot])}]
 rect nwell $x1 [expr {[north oneshot] - 1.0}] $x2 [expr {[south delay_pair] + 1.0}]
-set y [expr {[mid_y [terminal delay_pair in]] - [rise squarer out]}]
-place squarer [expr {[west delay_pair] - $column_gap - [width squarer]}] $y
 
 # supply spines on metal3 down both sides, vdd outermost on the west
 set west_edge [expr {min([west squarer], [west oneshot], [west shaper]) - 2.5 - 3 * $spine_pitch}]
@@ -136,7 +137,8 @@ set a [terminal delay_pair src]
 set b [terminal ladder src]
 hwire m1 [mid_y $b] [lindex $a 0] [lindex $b 2] 0.5
 
-# delayed down the column between the squarer and the pair to the oneshot
+# delayed down a metal4 column between the squarer and the pair to the oneshot, because
+# metal4 carries less of its 2 fF budget than metal3 over the rails it crosses
 set column [expr {[west delay_pair] - $column_gap / 2.0}]
 set a [terminal delay_pair out]
 set b [terminal oneshot in]

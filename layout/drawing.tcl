@@ -96,6 +96,30 @@ proc device {name generator x y align args} {
     return $result
 }
 
+# even diffusion strips run up to a bar 0.5 um over them and odd ones down to a bar 0.5 um
+# under them (swapped by flip); returns the bars' spans and heights, which the caller draws
+proc strip_bars {strips flip} {
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set top [expr {$sy2 + 0.5}]
+    set bottom [expr {$sy1 - 0.5}]
+    set ups {}
+    set downs {}
+    set index 0
+    foreach s $strips {
+        lassign $s x1 y1 x2 y2
+        if {($index % 2 == 0) != $flip} {
+            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $top
+            lappend ups $x1 $x2
+        } else {
+            rect m1 [expr {$x1 - 0.03}] $bottom [expr {$x2 + 0.03}] $y2
+            lappend downs $x1 $x2
+        }
+        incr index
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$ups] - 0.18}] [expr {[tcl::mathfunc::max {*}$ups] + 0.18}] $top \
+                 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}] [expr {[tcl::mathfunc::max {*}$downs] + 0.18}] $bottom]
+}
+
 # a transistor brought out as three pieces of metal1: the gate on its left, the even diffusion
 # strips joined by a bar above and the odd ones by a bar below (swapped by flip)
 proc mos {name generator align w l nf {flip 0} {tie 0} {gate_row top}} {
@@ -141,37 +165,18 @@ proc mos {name generator align w l nf {flip 0} {tie 0} {gate_row top}} {
     pad m1 $gate_x $pickup 0.29 0.29
 
     # diffusion strips to their bars
-    set top_y [expr {$sy2 + 0.25}]
-    set bottom_y [expr {$sy1 - 0.25}]
-    set ups {}
-    set downs {}
-    set index 0
-    foreach s $strips {
-        lassign $s x1 y1 x2 y2
-        if {($index % 2 == 0) != $flip} {
-            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] [expr {$top_y + 0.25}]
-            lappend ups $x1 $x2
-        } else {
-            rect m1 [expr {$x1 - 0.03}] [expr {$bottom_y - 0.25}] [expr {$x2 + 0.03}] $y2
-            lappend downs $x1 $x2
-        }
-        incr index
-    }
+    lassign [strip_bars $strips $flip] up1 up2 top down1 down2 bottom
     set right [expr {[lindex $last 2] + 0.55}]
-    set up1 [expr {[tcl::mathfunc::min {*}$ups] - 0.18}]
-    set up2 [expr {[tcl::mathfunc::max {*}$ups] + 0.18}]
-    set down1 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}]
-    set down2 [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
     if {$tie} {
         set up2 $right
         set down2 $right
-        rect m1 [expr {$right - 0.3}] $bottom_y $right $top_y
+        rect m1 [expr {$right - 0.3}] [expr {$bottom + 0.25}] $right [expr {$top - 0.25}]
     }
-    hwire m1 [expr {$top_y + 0.25}] $up1 $up2 0.5
-    hwire m1 [expr {$bottom_y - 0.25}] $down1 $down2 0.5
+    hwire m1 $top $up1 $up2 0.5
+    hwire m1 $bottom $down1 $down2 0.5
     return [dict create gate [list $gate_x $pickup] \
-        top [list [expr {($up1 + $up2) / 2.0}] [expr {$top_y + 0.25}] $up1 $up2] \
-        bottom [list [expr {($down1 + $down2) / 2.0}] [expr {$bottom_y - 0.25}] $down1 $down2] \
+        top [list [expr {($up1 + $up2) / 2.0}] $top $up1 $up2] \
+        bottom [list [expr {($down1 + $down2) / 2.0}] $bottom $down1 $down2] \
         bbox [dict get $d bbox] right $right strips [lmap s $strips { expr {([lindex $s 0] + [lindex $s 2]) / 2.0} }]]
 }
 

@@ -24,32 +24,12 @@ source [file join [file dirname [info script]] drawing.tcl]
 proc bare {name generator align w l nf {flip 0}} {
     set d [device $name $generator 0 0 $align w [expr {$w / $nf}] l $l nf $nf guard 0 viagate 0 topc 0 botc 0]
     set strips [dict get $d viali]
-    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
-    set top_y [expr {$sy2 + 0.5}]
-    set bottom_y [expr {$sy1 - 0.5}]
-    set ups {}
-    set downs {}
-    set index 0
-    foreach s $strips {
-        lassign $s x1 y1 x2 y2
-        if {($index % 2 == 0) != $flip} {
-            rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $top_y
-            lappend ups $x1 $x2
-        } else {
-            rect m1 [expr {$x1 - 0.03}] $bottom_y [expr {$x2 + 0.03}] $y2
-            lappend downs $x1 $x2
-        }
-        incr index
-    }
-    set up1 [expr {[tcl::mathfunc::min {*}$ups] - 0.18}]
-    set up2 [expr {[tcl::mathfunc::max {*}$ups] + 0.18}]
-    set down1 [expr {[tcl::mathfunc::min {*}$downs] - 0.18}]
-    set down2 [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
+    lassign [strip_bars $strips $flip] up1 up2 top_y down1 down2 bottom_y
     hwire m1 $top_y $up1 $up2 0.5
     hwire m1 $bottom_y $down1 $down2 0.5
     return [dict create top [list [expr {($up1 + $up2) / 2.0}] $top_y $up1 $up2] \
         bottom [list [expr {($down1 + $down2) / 2.0}] $bottom_y $down1 $down2] \
-        diffusion_top [expr {$sy2 + 0.06}] right [expr {[lindex $strips end 2] + 0.55}] \
+        diffusion_top [expr {[lindex $strips 0 3] + 0.06}] right [expr {[lindex $strips end 2] + 0.55}] \
         strips [lmap s $strips { expr {([lindex $s 0] + [lindex $s 2]) / 2.0} }]]
 }
 
