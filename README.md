@@ -176,7 +176,9 @@ then prints `signoff/pending`. A whole CI run on a clean clone of commit 90fe8fc
 HOME took 13 minutes 19 seconds of wall time on 8 cores and 83.4 minutes of CPU time (4926 s of
 user and 80 s of system time, from `/usr/bin/time -v`), which is about 42 minutes on two cores. It
 ended SIGNOFF PASS on `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and
-SIGNOFF OPEN on the other seven configurations.
+SIGNOFF OPEN on the other seven configurations. A second run on a clean clone of commit c941de8,
+whose drawn cells are the same shapes, took 13 minutes 22 seconds of wall time and 83.6 minutes
+of CPU time and gave the same figures and verdicts.
 
 ## Blocks
 
