@@ -127,6 +127,20 @@ def compare_simulators(outputs):
     return delays[names[0]]
 
 
+def resolve_includes(text, folder):
+    """The deck's own .include paths taken from its folder, since the copy runs in the corner's."""
+
+    def absolute(match):
+        path = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, match[3])
+        if not os.path.isabs(path):
+            path = os.path.join(folder, path)
+        if not os.path.exists(path):
+            raise SimulationError(f"{match[0].strip()}: {path} does not exist")
+        return f"{match[1]}{match[2]}{path}{match[2]}"
+
+    return re.sub(r"""(?im)^(\.include\s+)(["']?)([^"'\s]+)\2""", absolute, text)
+
+
 class Corner:
     """One corner's run folder, with the header and cells that signoff gives."""
 
@@ -147,6 +161,7 @@ class Corner:
         """The source deck with the corner's models and cells after its title line."""
         with open(source) as handle:
             title, body = handle.read().split("\n", 1)
+        body = resolve_includes(body, os.path.dirname(os.path.abspath(source)))
         inserted = [f".include {path}" for path in (self.header, self.netlist, *includes)]
         path = os.path.join(self.directory, name + ".sp")
         with open(path, "w") as handle:

@@ -200,3 +200,41 @@ def test_the_bench_fails_without_its_run_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing_header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
     assert model.main(["model"]) == 1
+
+
+def corner_folder(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("* empty\n")
+    return model.Corner({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
+                         "SIGNOFF_NETLIST": str(run / "cells.spice")})
+
+
+def test_a_deck_copied_to_the_run_folder_keeps_its_includes(tmp_path):
+    source = tmp_path / "benches"
+    source.mkdir()
+    (source / "chain.sp").write_text("* chain\n")
+    (source / "bench.sp").write_text("bench title\n.include chain.sp\n.include 'chain.sp'\n.end\n")
+    deck = Path(corner_folder(tmp_path).write_deck("bench", str(source / "bench.sp")))
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "bench title"
+    assert lines[1].startswith(".include ") and lines[1].endswith("header.spice")
+    assert lines[2].startswith(".include ") and lines[2].endswith("cells.spice")
+    assert lines[3] == f".include {source / 'chain.sp'}"
+    assert lines[4] == f".include '{source / 'chain.sp'}'"
+
+
+def test_absolute_and_root_includes_stay_put(tmp_path):
+    chain = tmp_path / "chain.sp"
+    chain.write_text("* chain\n")
+    assert model.resolve_includes(f".include {chain}\n", "/elsewhere") == f".include {chain}\n"
+    assert model.resolve_includes(".include $ROOT/cells/taps.spice\n", str(tmp_path)) == (
+        f".include {ROOT / 'cells' / 'taps.spice'}\n")
+
+
+def test_a_missing_include_fails(tmp_path):
+    with pytest.raises(model.SimulationError):
+        model.resolve_includes(".include missing.sp\n", str(tmp_path))
+    with pytest.raises(model.SimulationError):
+        model.resolve_includes(".INCLUDE missing.sp\n", str(tmp_path))
