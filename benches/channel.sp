@@ -46,12 +46,17 @@ Xdut vdd 0 trig d0 d1 d2 d3 sleep arm out channel
 Rport out 0 50
 Cpad out 0 0.3p
 
+* The step follows the signal rather than a fixed ceiling. A charge tolerance scaled to the
+* femtofarad nodes and a tight truncation ratio take steps of a few picoseconds through each
+* pulse and long ones over the quiet spans, with the same figures as a forced 2 ps step.
+.options chgtol=1e-16 trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk rst_n en sleep arm trig out vdd#branch
-tran 2p 220n 0 2p
-wrdata channel.txt v(clk) v(rst_n) v(en) v(sleep) v(arm) v(trig) v(out) i(Vdd)
+save clk rst_n en sleep arm trig out vdd#branch xdut.vddv
+tran 2p 220n 0 200p
+wrdata channel.txt v(clk) v(rst_n) v(en) v(sleep) v(arm) v(trig) v(out) i(Vdd) v(xdut.vddv)
 .endc
 .end

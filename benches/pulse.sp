@@ -17,7 +17,9 @@ Rport out 0 50
 Cpad out 0 0.3p
 
 .save v(trig) v(delayed) v(out) v(pulse) v(tap_a) v(tap_e) v(vddv) i(Vsup)
-.tran 1p 42n
+* the step follows the signal, a few picoseconds through each edge and long between them
+.options chgtol=1e-16 trtol=1
+.tran 1p 42n 0 200p
 
 .control
 set num_threads=1

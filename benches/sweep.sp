@@ -31,7 +31,11 @@ Xdut vdd 0 trig d0 d1 d2 d3 sleep arm out channel
 Rport out 0 50
 Cpad out 0 0.3p
 
-.tran 1p 174n 0 5p
+* The step follows the signal rather than a fixed ceiling. A charge tolerance scaled to the
+* femtofarad nodes and a tight truncation ratio take steps of a few picoseconds through each
+* pulse and long ones between them, with the delays of a forced 1 ps step within 0.05 ps.
+.options chgtol=1e-16 trtol=1
+.tran 1p 174n 0 200p
 
 .control
 set num_threads=1

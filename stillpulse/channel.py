@@ -10,6 +10,7 @@ from .record import (RecordError, falling_edges, print_figures, read_columns, re
 
 COLUMNS = ["v(clk)", "v(rst_n)", "v(en)", "v(sleep)", "v(trig)", "v(out)", "i(vdd)"]
 ARM = "v(arm)"
+RAIL = "v(xdut.vddv)"
 
 MIN_VPP = 60e-3
 # half an LSB at the smallest full scale that the delay rows allow (150 ps over 15 steps)
@@ -32,6 +33,8 @@ ASLEEP_LEVEL = 0.98
 # arm is read from the first armed trigger to this long after the last, which takes in its pulse
 ARM_TAIL = 3e-9
 ARMED_LEVEL = 0.9
+# the gated rail is read from each armed trigger to this long after it, which takes in its pulse
+RAIL_SPAN = 3e-9
 
 
 def sequence(enable, reset):
@@ -170,7 +173,18 @@ def arm_dip(time, arm, armed, vdd):
     return float(level - held.min())
 
 
-def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd, arm=None):
+def rail_dip(time, rail, armed):
+    """Largest fall of the gated rail under its level at an armed trigger, within 3 ns of it, in volts."""
+    dips = []
+    for edge in armed:
+        held = rail[(time >= edge) & (time <= edge + RAIL_SPAN)]
+        if held.size == 0:
+            raise RecordError(f"no rail samples after the trigger at {edge * 1e9:.3f} ns")
+        dips.append(float(np.interp(edge, time, rail) - held.min()))
+    return max(dips)
+
+
+def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd, arm=None, rail=None):
     threshold = 0.5 * vdd
     enable_time, clock_edges, planned_sleep, planned_arm = plan(
         time, clock, reset, enable, threshold)
@@ -221,6 +235,8 @@ def analyse(time, clock, reset, enable, sleep, trigger, out, current, vdd, arm=N
         figures["wake_ns"] = (first_good - enable_time) * 1e9
     if arm is not None:
         figures["arm_dip_mv"] = arm_dip(time, arm, armed, vdd) * 1e3
+    if rail is not None:
+        figures["vddv_dip_mv"] = rail_dip(time, rail, armed) * 1e3
     return figures
 
 
@@ -233,8 +249,8 @@ def main(argv):
         print("channel: no supply voltage (SIGNOFF_VDD or a second argument)", file=sys.stderr)
         return 1
     try:
-        *columns, arm = read_columns(path, COLUMNS + [ARM])
-        figures = analyse(*columns, vdd, arm=arm)
+        *columns, arm, rail = read_columns(path, COLUMNS + [ARM, RAIL])
+        figures = analyse(*columns, vdd, arm=arm, rail=rail)
     except RecordError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

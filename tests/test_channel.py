@@ -255,7 +255,7 @@ def columns(record):
     time, clock, reset, enable, sleep, trigger, out, supply = record
     return time, {"v(clk)": clock, "v(rst_n)": reset, "v(en)": enable, "v(sleep)": sleep,
                   "v(arm)": arm_record({0: 0.1}), "v(trig)": trigger, "v(out)": out,
-                  "i(Vdd)": supply}
+                  "i(Vdd)": supply, "v(xdut.vddv)": rail_record({2: 0.02})}
 
 
 def test_command_on_a_file(tmp_path, capsys):
@@ -266,6 +266,7 @@ def test_command_on_a_file(tmp_path, capsys):
     assert "pulse_errors = 0" in printed
     assert "wake_ns = 36" in printed
     assert "arm_dip_mv = 100" in printed
+    assert "vddv_dip_mv = 20" in printed
 
 
 def test_command_without_a_pulse_fails(tmp_path, capsys):
@@ -318,6 +319,47 @@ def test_arm_that_never_rises_fails():
 def test_command_without_arm_fails(tmp_path):
     time, record = columns(bench_record())
     del record["v(arm)"]
+    path = tmp_path / "channel.txt"
+    write_wrdata(path, time, record)
+    assert channel.main(["channel", str(path), str(VDD)]) == 1
+
+
+def rail_record(dips, arm=(40.1e-9, 140.1e-9), stop=210e-9, delay=LATENCY, slope=0.0):
+    """The gated rail at the supply, drifting by slope volts a second, with a dip of the given
+    depth a delay after chosen armed triggers."""
+    time = np.arange(0, stop, STEP)
+    level = VDD + slope * time
+    armed = [rise for rise in np.arange(5e-9, stop - 10e-9, 10e-9) if arm[0] < rise < arm[1]]
+    for index, depth in dips.items():
+        level -= depth * np.exp(-((time - armed[index] - delay) / 200e-12) ** 2)
+    return level
+
+
+def test_rail_dip_read_at_the_pulse():
+    figures = channel.analyse(*bench_record(), VDD, rail=rail_record({3: 0.035}))
+    assert figures["vddv_dip_mv"] == pytest.approx(35, abs=0.35)
+
+
+@pytest.mark.parametrize("dips", [{1: 0.030, 6: 0.012}, {1: 0.012, 6: 0.030}])
+def test_rail_dip_takes_the_deepest(dips):
+    figures = channel.analyse(*bench_record(), VDD, rail=rail_record(dips))
+    assert figures["vddv_dip_mv"] == pytest.approx(30, abs=0.3)
+
+
+def test_rail_dip_from_the_level_at_each_trigger():
+    # a rail that droops 0.1 V over the record adds only its 0.7 mV fall from the trigger
+    figures = channel.analyse(*bench_record(), VDD, rail=rail_record({4: 0.02}, slope=-0.1 / 210e-9))
+    assert figures["vddv_dip_mv"] == pytest.approx(20.7, abs=0.2)
+
+
+def test_rail_dip_outside_the_span_is_not_read():
+    figures = channel.analyse(*bench_record(), VDD, rail=rail_record({4: 0.05}, delay=5e-9))
+    assert figures["vddv_dip_mv"] < 1
+
+
+def test_command_without_the_rail_fails(tmp_path):
+    time, record = columns(bench_record())
+    del record["v(xdut.vddv)"]
     path = tmp_path / "channel.txt"
     write_wrdata(path, time, record)
     assert channel.main(["channel", str(path), str(VDD)]) == 1

@@ -33,7 +33,9 @@ XMNL_long load_long delayed_long 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=
 XMPL_long load_long delayed_long vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cload_long load_long 0 1f
 
-.tran 1p 20n
+* the step follows the signal, a few picoseconds through each edge and long between them
+.options chgtol=1e-16 trtol=1
+.tran 1p 20n 0 200p
 
 .control
 set num_threads=1

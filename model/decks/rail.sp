@@ -23,7 +23,9 @@ Xdut vdd 0 trig d0 d1 d2 d3 sleep arm out channel
 Rport out 0 50
 Cpad out 0 0.3p
 
-.tran 2p 40n
+* the step follows the signal, a few picoseconds through each edge and long between them
+.options chgtol=1e-16 trtol=1
+.tran 2p 40n 0 200p
 
 .control
 set num_threads=1
