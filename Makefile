@@ -14,7 +14,7 @@ PLOTS ?= doc
 # signoff runs the testbenches' measurements as python3, which must find the packages below
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout picture plots test seq typical crossings flow signoff clean
+.PHONY: all setup cosim layout picture plots test seq typical crossings flow signoff resistance clean
 
 all: setup cosim layout
 
@@ -57,8 +57,20 @@ plots: setup
 	$(PYTHON) -m stillpulse.plots build/signoff/stillpulse/spec $(PLOTS)
 	$(PYTHON) -m stillpulse.datasheet signoff/stillpulse.limits.toml build/signoff/stillpulse/spec/values.csv "$(RUN)" > $(PLOTS)/figures.rst
 
-test: setup
+test: setup resistance
 	$(PYTHON) -m pytest -q tests
+
+# wiring resistance of the drawn ladder at dc, against its capacitance-only extraction
+RESISTANCE_DIR := build/resistance
+resistance: setup $(LAYOUT_DIR)/ladder.gds
+	rm -rf $(RESISTANCE_DIR)/ladder $(RESISTANCE_DIR)/ladder_sim
+	mkdir -p $(RESISTANCE_DIR)
+	RC_CELL=ladder RC_GDS=$(LAYOUT_DIR)/ladder.gds RC_OUT=$(RESISTANCE_DIR)/ladder \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > $(RESISTANCE_DIR)/ladder.log 2>&1 < /dev/null
+	$(PYTHON) -m stillpulse.ladder_wiring prepare $(RESISTANCE_DIR)/ladder
+	signoff sim signoff/ladder.toml wiring --corner tt,ss_cold -j 2 --out $(RESISTANCE_DIR)/ladder_sim
+	$(PYTHON) -m stillpulse.ladder_wiring judge tt=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/tt/run.log \
+		ss_cold=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/ss_cold/run.log
 
 # sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test
 seq: setup
