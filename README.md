@@ -163,6 +163,7 @@ PyPI into `build/venv`, and every target that runs Python or a testbench makes i
 make all        # the Python packages, the sequencer for ngspice's d_cosim and every drawn cell
 make layout     # every leaf and then the channel, into build/layout/
 make picture    # renders doc/channel.png and doc/core.png from the drawn cells
+make resistance # the drawn ladder's wiring resistance at every code, judged against 1% and 0.05 LSB
 make seq        # the sequencer's testbench in Icarus and Verilator, its reset test and a netlist run
 make flow       # the sequencer through the OpenROAD flow, into build/flow/
 make crossings  # each block's shortest testbench once at every crossing
