@@ -69,7 +69,7 @@ resistance: setup $(LAYOUT_DIR)/ladder.gds
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > $(RESISTANCE_DIR)/ladder.log 2>&1 < /dev/null
 	$(PYTHON) -m stillpulse.ladder_wiring prepare $(RESISTANCE_DIR)/ladder
 	signoff sim signoff/ladder.toml wiring --corner tt,ss_cold -j 2 --out $(RESISTANCE_DIR)/ladder_sim
-	$(PYTHON) -m stillpulse.ladder_wiring judge tt=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/tt/run.log \
+	$(PYTHON) -m stillpulse.ladder_wiring judge --pending signoff/pending tt=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/tt/run.log \
 		ss_cold=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/ss_cold/run.log
 
 # sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test

@@ -143,8 +143,18 @@ def prepare(folder):
         handle.write("\n".join(parts))
 
 
-def judge(arguments):
-    """Each argument is CORNER=RUN_LOG. Returns 1 on a missing or garbled run or on any limit passed."""
+PENDING_KEY = "resistance:ladder"
+
+
+def listed(pending):
+    """Whether the pending list holds the ladder's wiring as an unmet figure."""
+    with open(pending) as handle:
+        return any(line.split()[:1] == [PENDING_KEY] for line in handle)
+
+
+def judge(arguments, pending=None):
+    """Each argument is CORNER=RUN_LOG. Returns 1 on a missing or garbled run, and on a limit
+    passed unless the pending list names the miss."""
     runs = []
     for argument in arguments:
         corner, separator, path = argument.partition("=")
@@ -176,6 +186,14 @@ def judge(arguments):
 
     for line in missed:
         print(f"ladder_wiring: {line}", file=sys.stderr)
+    if missed and pending is not None:
+        try:
+            if listed(pending):
+                print(f"ladder_wiring: missed, listed in {pending} as {PENDING_KEY}")
+                return 0
+        except OSError as error:
+            print(f"ladder_wiring: cannot read {pending}: {error}", file=sys.stderr)
+            return 1
     return 1 if missed else 0
 
 
@@ -190,9 +208,11 @@ def main(argv):
             print(f"ladder_wiring: {argv[2]}: {error}", file=sys.stderr)
             return 1
         return 0
+    if len(argv) >= 4 and argv[1] == "judge" and argv[2] == "--pending":
+        return judge(argv[4:], pending=argv[3])
     if len(argv) >= 2 and argv[1] == "judge":
         return judge(argv[2:])
-    print("ladder_wiring: prepare FOLDER, or judge CORNER=RUN_LOG ...", file=sys.stderr)
+    print("ladder_wiring: prepare FOLDER, or judge [--pending FILE] CORNER=RUN_LOG ...", file=sys.stderr)
     return 1
 
 

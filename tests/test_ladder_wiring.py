@@ -125,6 +125,26 @@ def test_main_fails_past_a_limit(tmp_path):
     assert ladder_wiring.main(["ladder_wiring", "judge", f"tt={path}"]) == 1
 
 
+def test_listed_miss_passes_only_while_pending(tmp_path):
+    path = tmp_path / "run.log"
+    without = ladder()
+    path.write_text(log(without, without + 3.0 * np.arange(16)))
+    pending = tmp_path / "pending"
+    pending.write_text("other:spec:row    a reason\nresistance:ladder    7.7% of full scale\n")
+    assert ladder_wiring.main(["ladder_wiring", "judge", "--pending", str(pending), f"tt={path}"]) == 0
+    pending.write_text("other:spec:row    resistance:ladder is named only in a reason\n")
+    assert ladder_wiring.main(["ladder_wiring", "judge", "--pending", str(pending), f"tt={path}"]) == 1
+    missing = tmp_path / "none"
+    assert ladder_wiring.main(["ladder_wiring", "judge", "--pending", str(missing), f"tt={path}"]) == 1
+
+
+def test_garbled_run_fails_even_when_listed(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("resistance:ladder    7.7% of full scale\n")
+    garbled = os.path.join(CASES, "ladder_wiring_garbled.txt")
+    assert ladder_wiring.main(["ladder_wiring", "judge", "--pending", str(pending), f"tt={garbled}"]) == 1
+
+
 def test_main_fails_on_missing_or_garbled_input(tmp_path):
     assert ladder_wiring.main(["ladder_wiring", "judge"]) == 1
     assert ladder_wiring.main(["ladder_wiring", "judge", str(tmp_path / "run.log")]) == 1
