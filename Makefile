@@ -14,7 +14,7 @@ PLOTS ?= doc
 # signoff runs the testbenches' measurements as python3, which must find the packages below
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout picture plots test seq typical crossings flow signoff clean
+.PHONY: all setup cosim layout picture plots test seq typical crossings flow signoff resistance clean
 
 all: setup cosim layout
 
@@ -57,8 +57,16 @@ plots: setup
 	$(PYTHON) -m stillpulse.plots build/signoff/stillpulse/spec $(PLOTS)
 	$(PYTHON) -m stillpulse.datasheet signoff/stillpulse.limits.toml build/signoff/stillpulse/spec/values.csv "$(RUN)" > $(PLOTS)/figures.rst
 
-test: setup
+test: setup resistance
 	$(PYTHON) -m pytest -q tests
+
+# wiring resistance of drawn cells from their supply pins, with every wire as a resistor network
+RESISTANCE_DIR := build/resistance
+resistance: setup $(LAYOUT_DIR)/shaper.gds
+	rm -rf $(RESISTANCE_DIR)/shaper
+	mkdir -p $(RESISTANCE_DIR)
+	RC_CELL=shaper RC_GDS=$(LAYOUT_DIR)/shaper.gds RC_OUT=$(RESISTANCE_DIR)/shaper magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > $(RESISTANCE_DIR)/shaper.log 2>&1 < /dev/null
+	$(PYTHON) -m stillpulse.supply_wiring $(RESISTANCE_DIR)/shaper/shaper_rc.spice
 
 # sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test
 seq: setup
