@@ -70,4 +70,12 @@ XKC lobe_c vdd vss sky130_fd_pr__res_high_po W=0.35 L=5.8 $ about 6.7 kohm, six 
 XKD lobe_d vss vss sky130_fd_pr__res_high_po W=0.35 L=9.5 $ about 10 kohm, four units
 XKE lobe_e vdd vss sky130_fd_pr__res_high_po W=0.35 L=42.6 $ about 40 kohm, one unit
 
+* decoupling
+* One nfet east of each of the first four lobe columns, in the room that the vss stack
+* and the next input leave, three fingers beside a and two beside the wider b to d.
+XMCA vss vdd vss vss sky130_fd_pr__nfet_01v8 W=11.97 L=0.9 nf=3 as=2.314 ad=2.314 ps=17.12 pd=17.12 $ fills the nmos row beside lobe column a, about 90 fF
+XMCB vss vdd vss vss sky130_fd_pr__nfet_01v8 W=7.98 L=0.9 nf=2 as=2.314 ad=1.157 ps=17.12 pd=8.56 $ fills the nmos row beside lobe column b, about 60 fF
+XMCC vss vdd vss vss sky130_fd_pr__nfet_01v8 W=7.98 L=0.9 nf=2 as=2.314 ad=1.157 ps=17.12 pd=8.56 $ fills the nmos row beside lobe column c, about 60 fF
+XMCD vss vdd vss vss sky130_fd_pr__nfet_01v8 W=7.98 L=0.9 nf=2 as=2.314 ad=1.157 ps=17.12 pd=8.56 $ fills the nmos row beside lobe column d, about 60 fF
+
 .ends

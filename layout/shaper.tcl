@@ -24,6 +24,25 @@ array set keeper_l {a 42.6 b 9.5 c 5.8 d 9.5 e 42.6}
 array set keeper_rail {a vdd b vss c vdd d vss e vdd}
 set unit_side 2.0
 
+# supply bands and the via stacks onto them
+set stack_w 1.8
+set stack_span {17.9 21.8}
+set vss_band {17.6 27.7}
+set vss_band_m3_top 22.5
+set vdd_band_bottom 28.3
+set vdd_rail_bottom 29.9
+set vdd_entry_bottom 24.0
+set edge_drop_w 3.0
+set west_stack_top 4.6
+set east_stack_top 7.8
+set via_patch 1.0
+set via_pitch 2.0
+
+# decoupling in the nmos row east of each lobe column but the last, one nfet each
+set decap_finger 3.99
+set decap_l 0.9
+array set decap_nf {a 3 b 2 c 2 d 2}
+
 # capacitor slots west to east; b, c and d in mirrored pairs about the row's centre, and
 # the single units of a and e at the two ends, each next to its own driver
 set slots {a c b d c b d c c d b c d b c e}
@@ -109,6 +128,7 @@ set p_bottom [expr {$n_top + 2.1}]
 set drive_y [expr {$n_top + 1.15}]
 set vdd_y [expr {$p_bottom + 5.5}]
 set cell_top [expr {$vdd_y + 0.385}]
+set out_y [expr {$slab_y + 0.6}]
 
 # tap columns: pre-driver under its input, then the hold, then the lobe driver
 set index 0
@@ -183,6 +203,7 @@ foreach t $taps {
     # hold gate up to its arm track
     lassign [dict get $h gate] gx gy
     set sx [expr {$gx - 0.65}]
+    set hold_riser($t) $sx
     hwire m1 $gy $sx $gx 0.29
     stack $sx $gy
     if {$hold_kind($t) eq "p"} {
@@ -195,15 +216,19 @@ foreach t $taps {
         vwire m3 $sx $arm_n_y $gy 0.3
     }
 
-    # sources to the rails
-    foreach d [list $pp $lp] {
-        lassign [dict get $d top] bx by
-        vwire m1 $bx $by $vdd_y 0.5
-    }
-    foreach d [list $pn $ln] {
-        lassign [dict get $d bottom] bx by
-        vwire m1 $bx $tap_y $by 0.5
-    }
+    # sources to the rails; the lobe pmos strap is as wide as its bar, and the lobe nmos
+    # strap runs on east of its bar to a via stack onto the vss band, kept under 3 um wide
+    # so that the wide metal spacing stays off the drain strips
+    lassign [dict get $pp top] bx by
+    vwire m1 $bx $by $vdd_y 0.5
+    lassign [dict get $lp top] bx by x1 x2
+    rect m1 $x1 $by $x2 $vdd_y
+    lassign [dict get $pn bottom] bx by
+    vwire m1 $bx $tap_y $by 0.5
+    lassign [dict get $ln bottom] bx by x1 x2
+    vwire m1 $bx $tap_y $by 0.5
+    rect m1 [expr {$x2 - 0.5}] $tap_y [expr {min($x2 + 0.15 + $stack_w, $column_right($t) + 0.7)}] [expr {$by + 0.25}]
+    set bar_end($t) $x2
     if {$hold_kind($t) eq "p"} {
         lassign [dict get $h top] bx by
         vwire m1 $bx $by $vdd_y 0.5
@@ -216,6 +241,85 @@ foreach t $taps {
 
 set right [expr {$column_right(e) + 1.0}]
 set left 0.0
+
+# a stack of vias from metal1 to metal4 over one rectangle, each cut layer an array
+proc supply_stack {x1 y1 x2 y2} {
+    foreach layer {m1 m2 m3 m4} { rect $layer $x1 $y1 $x2 $y2 }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+}
+
+# Cuts along a band are drawn as separate patches, because magic's resistance extraction
+# takes a contact area as one lump and the band would carry no current along it.
+proc via_patches {layer x1 x2 y1 y2} {
+    global via_patch via_pitch
+    for {set x $x1} {$x + $via_patch <= $x2} {set x [expr {$x + $via_pitch}]} {
+        rect $layer $x $y1 [expr {$x + $via_patch}] $y2
+    }
+}
+
+# vdd band on metal3 and metal4 over a widened rail, joined to it between the input columns
+# and through a tall stack beside the pin, west of column a
+set vdd_top [expr {$vdd_y + 0.25}]
+rect m1 $left $vdd_rail_bottom $right $vdd_top
+rect m3 [expr {$left + 0.3}] $vdd_band_bottom [expr {$right - 0.3}] $vdd_top
+rect m4 [expr {$left + 0.3}] $vdd_band_bottom [expr {$right - 0.3}] $vdd_top
+via_patches via3 [expr {$left + 0.6}] [expr {$right - 0.6}] [expr {$vdd_band_bottom + 0.3}] [expr {$vdd_top - 0.3}]
+set x1 [expr {$left + 0.3}]
+set x2 [expr {$input(a) - 0.6}]
+foreach layer {m1 m2 m3} { rect $layer $x1 $vdd_entry_bottom $x2 $vdd_top }
+foreach layer {via1 via2} { rect $layer [expr {$x1 + 0.15}] [expr {$vdd_entry_bottom + 0.15}] [expr {$x2 - 0.15}] [expr {$vdd_top - 0.15}] }
+rect via3 [expr {$x1 + 0.15}] [expr {$vdd_band_bottom + 0.15}] [expr {$x2 - 0.15}] [expr {$vdd_top - 0.15}]
+foreach x2 [concat [lmap t $taps { expr {$input($t) - 0.6} }] [expr {$right - 0.3}]] {
+    rect m2 $x1 $vdd_rail_bottom $x2 $vdd_top
+    foreach layer {via1 via2} {
+        via_patches $layer [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] [expr {$vdd_rail_bottom + 0.15}] [expr {$vdd_top - 0.15}]
+    }
+    set x1 [expr {$x2 + 1.2}]
+}
+
+# vss band on metal4 over the nmos rows, fed from the lobe nmos straps and carried down
+# both edges to the south rail
+lassign $vss_band band_low band_high
+rect m4 [expr {$left + 0.3}] $band_low [expr {$right - 0.3}] $band_high
+lassign $stack_span y1 y2
+
+# metal3 under the vss band where the hold gates' risers leave room
+set x1 [expr {$left + 0.3}]
+foreach t $taps {
+    set x2 [expr {$hold_riser($t) - 0.8}]
+    rect m3 $x1 $y1 $x2 $vss_band_m3_top
+    via_patches via3 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] [expr {$vss_band_m3_top - 0.5}] [expr {$vss_band_m3_top - 0.15}]
+    set x1 [expr {$hold_riser($t) + 0.8}]
+}
+rect m3 $x1 $y1 [expr {$right - 0.3}] $vss_band_m3_top
+via_patches via3 [expr {$x1 + 0.3}] [expr {$right - 0.6}] [expr {$vss_band_m3_top - 0.5}] [expr {$vss_band_m3_top - 0.15}]
+foreach t $taps {
+    set x2 [expr {min($bar_end($t) + 0.15 + $stack_w, $right - 0.3)}]
+    supply_stack [expr {$bar_end($t) + 0.15}] $y1 $x2 $y2
+}
+# the drops land on stacks beside the arm inverter in the west and over out's wire in the east
+foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3 - $edge_drop_w}]] {
+    rect m4 $x [expr {$vss_y - 0.2}] [expr {$x + $edge_drop_w}] $band_high
+}
+supply_stack [expr {$left + 0.3}] [expr {$vss_y - 0.2}] [expr {$left + 0.3 + $edge_drop_w}] $west_stack_top
+set x [expr {$right - 0.3 - $edge_drop_w}]
+rect m1 $x [expr {$vss_y - 0.25}] $right $east_stack_top
+rect m2 $x [expr {$vss_y - 0.2}] [expr {$right - 0.3}] $east_stack_top
+rect via1 [expr {$x + 0.15}] [expr {$vss_y - 0.05}] [expr {$right - 0.45}] [expr {$east_stack_top - 0.15}]
+supply_stack $x [expr {$out_y + 1.15}] [expr {$right - 0.3}] $east_stack_top
+
+# decoupling east of each lobe column, strips to the inner tap row and gate up to the vdd rail
+foreach t [lrange $taps 0 end-1] next [lrange $taps 1 end] {
+    set x [expr {$bar_end($t) + 0.15 + $stack_w + 1.4}]
+    set d [mos decap_$t sky130_fd_pr__nfet_01v8 [list 0 $x $n_top] [expr {$decap_finger * $decap_nf($t)}] $decap_l $decap_nf($t) 0 1 top]
+    if {[dict get $d right] > $input($next) - 0.45} { error "decoupling beside $t reaches the $next input" }
+    lassign [dict get $d bottom] bx by
+    vwire m1 $bx $tap_y $by 0.5
+    lassign [gate_stack $d] gx gy
+    vwire m2 $gx $gy $vdd_top 0.3
+}
 
 # rails; the north well spans the cell, so the tap rows stop short of its edges
 tap p [expr {$left + 0.2}] [expr {$right - 0.2}] $vss_y
@@ -351,7 +455,6 @@ foreach x $straps {
 }
 
 # out leaves east on a wide metal3 wire
-set out_y [expr {$slab_y + 0.6}]
 hwire m3 $out_y [expr {$slab_x + $slab_w - 0.5}] $right 1.2
 pin out m3 [expr {$right - 0.5}] [expr {$out_y - 0.6}] $right [expr {$out_y + 0.6}]
 

@@ -1,9 +1,9 @@
 """Wiring resistance from the shaper's supply pins to each lobe driver's source.
 
 Reads the resistor network that layout/extract_rc.tcl writes. Magic hangs each MOS terminal off
-the wiring through lumped resistors for its diffusion and contacts, several ohms or more each,
-which the kit's device models already carry. Those lumps are shorted, so each figure is the
-local interconnect, vias and metal from the driver's source strips to the pin.
+the wiring through resistors for its diffusion and diffusion contacts, tens to hundreds of ohms,
+which the kit's device models already carry. Those are shorted, so each figure is the local
+interconnect, vias and metal from the driver's source strips to the pin.
 """
 import re
 import sys
@@ -15,9 +15,11 @@ from .record import RecordError, print_figures
 TAPS = "abcde"
 SUPPLIES = {"vdd": "pfet", "vss": "nfet"}
 
-# a terminal's own lumps lie in this range; wire segments fall below it, well and substrate
-# resistance above it
+# A terminal's first resistor is its own from 5 ohm, and beyond it a lump is 20 ohm or more:
+# the diffusion, its contacts and the local interconnect between them. A via or a metal
+# segment is smaller, and well and substrate resistance lie above the range.
 LUMP_MIN_OHM = 5.0
+LUMP_CHAIN_OHM = 20.0
 LUMP_MAX_OHM = 1000.0
 
 SUFFIXES = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -120,25 +122,19 @@ def source_resistance(resistors, devices, supply, sources):
     if not any(supply in (a, b) for a, b, _ in wires):
         raise RecordError(f"pin {supply} is on no resistor")
 
-    neighbours = {}
-    for a, b, ohms in wires:
-        if ohms <= LUMP_MAX_OHM:
-            neighbours.setdefault(a, set()).add(b)
-            neighbours.setdefault(b, set()).add(a)
-
-    # the lumps hanging off each terminal: a node next to a terminal, or one that leads on to at
-    # most one node outside them, joins through a lump-sized resistor
+    # the lumps hanging off each terminal: its own first resistor, and on from there every
+    # resistor of contact or diffusion size, which a single via or a wire segment never reaches
     lumps = set(terminals)
     grown = True
     while grown:
         grown = False
         for a, b, ohms in wires:
-            if not LUMP_MIN_OHM <= ohms <= LUMP_MAX_OHM or (a in lumps) == (b in lumps):
+            if (a in lumps) == (b in lumps) or ohms > LUMP_MAX_OHM:
                 continue
-            node = b if a in lumps else a
+            inside, node = (a, b) if a in lumps else (b, a)
             if node == supply:
                 continue
-            if a in terminals or b in terminals or len(neighbours.get(node, set()) - lumps) <= 1:
+            if ohms >= LUMP_CHAIN_OHM or (ohms >= LUMP_MIN_OHM and inside in terminals):
                 lumps.add(node)
                 grown = True
 
