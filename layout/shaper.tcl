@@ -27,8 +27,7 @@ set unit_side 2.0
 # supply bands and the via stacks onto them
 set stack_w 1.8
 set stack_span {17.9 21.8}
-set vss_band {17.6 27.7}
-set vss_band_m3_top 22.5
+set vss_band {17.6 22.3}
 set vdd_band_bottom 28.3
 set vdd_rail_bottom 29.9
 set vdd_entry_bottom 24.0
@@ -279,22 +278,12 @@ foreach x2 [concat [lmap t $taps { expr {$input($t) - 0.6} }] [expr {$right - 0.
     set x1 [expr {$x2 + 1.2}]
 }
 
-# vss band on metal4 over the nmos rows, fed from the lobe nmos straps and carried down
+# vss band on metal4 over the nmos sources, clear of the drive and lobe wiring above them, fed from the lobe nmos straps and carried down
 # both edges to the south rail
 lassign $vss_band band_low band_high
 rect m4 [expr {$left + 0.3}] $band_low [expr {$right - 0.3}] $band_high
 lassign $stack_span y1 y2
 
-# metal3 under the vss band where the hold gates' risers leave room
-set x1 [expr {$left + 0.3}]
-foreach t $taps {
-    set x2 [expr {$hold_riser($t) - 0.8}]
-    rect m3 $x1 $y1 $x2 $vss_band_m3_top
-    via_patches via3 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] [expr {$vss_band_m3_top - 0.5}] [expr {$vss_band_m3_top - 0.15}]
-    set x1 [expr {$hold_riser($t) + 0.8}]
-}
-rect m3 $x1 $y1 [expr {$right - 0.3}] $vss_band_m3_top
-via_patches via3 [expr {$x1 + 0.3}] [expr {$right - 0.6}] [expr {$vss_band_m3_top - 0.5}] [expr {$vss_band_m3_top - 0.15}]
 foreach t $taps {
     set x2 [expr {min($bar_end($t) + 0.15 + $stack_w, $right - 0.3)}]
     supply_stack [expr {$bar_end($t) + 0.15}] $y1 $x2 $y2
