@@ -60,10 +60,11 @@ plots: setup
 test: setup resistance
 	$(PYTHON) -m pytest -q tests
 
-# wiring resistance of the drawn ladder at dc, against its capacitance-only extraction
+# wiring resistance of the drawn ladder at dc against its capacitance-only extraction, and of the
+# drawn shaper from its supply pins to each lobe driver
 RESISTANCE_DIR := build/resistance
-resistance: setup $(LAYOUT_DIR)/ladder.gds
-	rm -rf $(RESISTANCE_DIR)/ladder $(RESISTANCE_DIR)/ladder_sim
+resistance: setup $(LAYOUT_DIR)/ladder.gds $(LAYOUT_DIR)/shaper.gds
+	rm -rf $(RESISTANCE_DIR)
 	mkdir -p $(RESISTANCE_DIR)
 	RC_CELL=ladder RC_GDS=$(LAYOUT_DIR)/ladder.gds RC_OUT=$(RESISTANCE_DIR)/ladder \
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > $(RESISTANCE_DIR)/ladder.log 2>&1 < /dev/null
@@ -71,6 +72,9 @@ resistance: setup $(LAYOUT_DIR)/ladder.gds
 	signoff sim signoff/ladder.toml wiring --corner tt,ss_cold -j 2 --out $(RESISTANCE_DIR)/ladder_sim
 	$(PYTHON) -m stillpulse.ladder_wiring judge --pending signoff/pending tt=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/tt/run.log \
 		ss_cold=$(RESISTANCE_DIR)/ladder_sim/spec/wiring/ss_cold/run.log
+	RC_CELL=shaper RC_GDS=$(LAYOUT_DIR)/shaper.gds RC_OUT=$(RESISTANCE_DIR)/shaper \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > $(RESISTANCE_DIR)/shaper.log 2>&1 < /dev/null
+	$(PYTHON) -m stillpulse.supply_wiring $(RESISTANCE_DIR)/shaper/shaper_rc.spice
 
 # sequencer testbench in Icarus and Verilator and on a synthesised netlist, and its reset test
 seq: setup
