@@ -493,7 +493,23 @@ Fixed pulse widths on the block testbenches
    schematic, and the ``shaper`` testbench driven at an 85 ps spacing gave 26.3 mVpp at ss_cold,
    because at ss_cold the drawn chain runs at 159 ps a tap. Both testbenches now take, at each
    corner, the width and spacing that the drawn oneshot and tap chain give there. The shaper then
-   gives 214.1, 149.2 and 233.4 mVpp at tt, ss_cold and ff_hot.
+   gave 214.1, 149.2 and 233.4 mVpp at tt, ss_cold and ff_hot. Those typed figures were replaced
+   by the drawn drivers, as the next entry records.
+
+Block testbenches driven by stand-ins
+   The ``taps`` and ``shaper`` testbenches took a pulse width and a tap spacing typed in at each
+   corner, and drove and loaded their cells through stand-ins. At ss_cold the drawn channel's
+   oneshot gives 175.6 ps and its spacings are 191.6, 152.9, 172.3 and 158.8 ps (22.9% spread), so
+   the leaf figures described a stimulus that the channel never makes. Both testbenches, and
+   ``pulse``, are now driven by the drawn squarer, delay pair and ladder at code 8 and the drawn
+   oneshot, and loaded by the next drawn block and the port. With ``signoff run`` of
+   ``signoff/taps.toml`` the mean spacing is 119.5 ps at tt, and the spread is 16.7%, 23.0% and
+   9.6% at tt, ss_cold and ff_hot, against 121.6 ps and 16.8%, 22.9% and 10.0% in the drawn
+   channel at code 8. With ``signoff run`` of ``signoff/shaper.toml`` the amplitude is 216.1,
+   165.1 and 236.5 mVpp (209.2, 157.2 and 230.0 mVpp in the channel). Lobes a and e lag the mean
+   of b to d through the shaper by 33 and 25 ps at tt and by 53 and 39 ps at ss_cold (33 and 27 ps,
+   and 50 and 44 ps, in the channel). In the channel, lobe a is 27 to 29% narrower than b to d at
+   the three corners.
 
 Shaper wells and capacitor rules
    The pfet generators each drew their own n-well, too close together (nwell.2a), so one n-well
@@ -619,6 +635,87 @@ run on commit 90fe8fc it reads 55.6 mV at tt, 43.6 and 45.1 mV at ss_cold and ss
 126 mV was read on the schematic with estimated loads, by a reading that it does not define, so
 the two figures are not compared here.
 
+Wiring resistance, the shaper's supply and the time step
+--------------------------------------------------------
+
+The extraction that every row simulates is of capacitance only. ``make resistance`` extracts the
+drawn ladder and the drawn shaper again with every wire, contact and via as a resistor
+(``layout/extract_rc.tcl``) and reports what that wiring adds. ``make test`` runs it.
+
+Wiring resistance of the drawn ladder
+   ``make resistance`` (the drawn ladder at DC, ``src`` at 0.3 of the supply) read 616 against
+   440 ohm at code 0 and 3393 against 3020 ohm at code 15 at tt, so the wiring adds 7.67% to the
+   full scale (6.90% at ss_cold) and up to 0.26 LSB to a step (code 0 to 1 at tt), against the
+   plan's 1% and 0.05 LSB. Inserted alone, group 1 adds 44.6 ohm, and groups 2, 4 and 8 add
+   9.6, 13.6 and 13.3 ohm a unit, because group 1's vss end returns through the top vss track,
+   the east column and the whole vss rail. The switches' diffusion contacts scale as 1/W like the
+   switches, so links drawn at their least would leave the full scale about 2.5% short the other
+   way. The links must carry about the same wiring a unit in every group, at about 0.6 of the
+   switch wiring a unit. A leaf's ``parasitics = "rc"`` does not reach the channel's flat
+   extraction (the ladder's own extraction held 2252 wire resistors, the channel's none), and
+   ``"rc"`` on the whole channel took a ``sweep`` run at tt from 48 s to 1044 s, with full scale
+   188.4 to 197.5 ps, DNL 0.225 to 0.292 LSB, INL 0.326 to 0.420 LSB and amplitude 209.0 to
+   169.4 mVpp (every leaf's wiring, not the ladder's alone). The miss stands in
+   ``signoff/pending`` as ``resistance:ladder``, and ``make resistance`` fails when the wiring
+   passes its limits and that row is absent.
+
+Shaper supply wiring
+   The shaper's rails were 0.5 um metal1 fed from the west pin, and its nmos sources reached vss
+   through the inner tap row and two 16.5 um edge verticals. From the supply pins to the lobe
+   drivers' sources that measured 2.8 to 16.6 ohm on vdd and 5.7 to 10.7 ohm on vss
+   (``make resistance`` on the layout before the change). A metal3 and metal4 band over a widened
+   vdd rail, a metal4 vss band fed from a via stack beside each lobe nmos, and large stacks at the
+   pins bring it to 0.74 to 2.81 ohm on vdd and 0.77 to 4.91 ohm on vss. Drivers c and e on vss
+   and e on vdd stay over the 2 ohm aim, mostly in the generator's own contact strips (about 1
+   ohm in c's 3 um fingers and 3 ohm in e's 1.6 um finger). The figures run from each pin to the
+   device terminal with the diffusion and its contacts shorted, because the kit's device models
+   already carry those. Cuts along a band are drawn as separate patches, because Magic's resistance
+   extraction takes one contact area as a single lump. At the peak lobe currents of about 1.1 mA
+   (pfet c) and 1.2 mA (nfet d) at tt, the remaining resistance adds about 0.8 mV on vdd and 1.5
+   mV on vss, an estimate from those resistances and currents, not from a run with the resistor
+   network.
+
+Lobes a and e late once drawn
+   Through the drawn oneshot, tap chain and shaper (``pulse``, extracted), lobe a's first edge
+   lagged its tap by 195 ps at ss_cold against 139 ps for lobe c, and lobe a was 131 ps wide
+   against 173 to 182 ps. The a and e pre-drivers, lobe drivers and holds were widened about 1.8
+   times, which gives 166 and 158 ps and widths of 159 and 175 ps. Against the mean centre of
+   lobes b to d at ss_cold, lobe a is still about 23 ps late and lobe e about 15 ps (37 and 35 ps
+   before). Wider pre-drivers lined lobe a up within 3 ps at ss_cold and tt, but they narrowed the
+   tap pulses until lobe e did not switch at ff_hot, so the rest is left to the tap chain's first
+   cell and its load on tap e. A metal4 vss band over the drive wiring added about 7 ps to lobe a,
+   so the band stops under the nmos sources. On ``sweep`` at ss_cold (extracted channel) the
+   bandwidth moved from 2.50 to 2.35 GHz and the low band from 24.1 to 25.5 dB with this change.
+
+The gated rail's dip at a pulse
+   ``channel`` prints ``vddv_dip_mv``, the largest fall of ``vddv`` under its level at an armed
+   trigger within 3 ns of it. On the extracted channel it reads 35.2 mV at ss_cold and 43.0 mV at
+   ff_cold, against the plan's 20 mV. Each period draws 1.60 pC at ss_cold and 1.97 pC at ff_cold
+   from ``vdd``, with a peak of 1.3 and 2.4 mA, and the rail holds about 19.3 pF (the header's 19
+   pF and 0.27 pF beside the lobe drivers), so the decoupling alone would fall 83 to 102 mV and the
+   header's 22 ohm switch supplies more than half of each pulse's charge as it is drawn. The
+   capacitance-only extraction makes ``vddv`` one node, so the dip is that of the whole rail, and
+   the local decoupling beside the lobe drivers changes it little. Under 20 mV needs about twice
+   the decoupling (another 3800 um2, a quarter more channel area) or a header switch of half the
+   resistance. The dip is common to every pulse and comes after the delayed edge, so it moves no
+   delay step, and no row fails by it.
+
+Testbench time step and CPU time
+   The ``channel``, ``sweep``, ``delay``, ``pulse`` and model decks forced their largest step to
+   1 to 5 ps over the whole record, so ngspice took 110,428 steps for ``channel`` and 35,110 for
+   ``sweep`` however quiet the circuit was. The decks now set ``chgtol=1e-16`` and ``trtol=1``
+   with a 200 ps ceiling, so the truncation error sets the step: a few picoseconds through each
+   edge and pulse, and long steps between them. On the extracted channel at ff_cold, ``sweep``
+   took 10,020 steps and 24 s against 35,110 steps and 51 s, and at tt ``channel`` took 8,117
+   steps and 24 s against 110,428 steps and 150 s (``signoff sim`` runs side by side, the same
+   deck before and after, on the AMD EPYC machine named in README). Against a run forced to 1 ps (174,308 steps), the new ``sweep`` delays lie within
+   0.050 ps at tt and 0.030 ps at ff_cold, where the old ones lay within 0.050 and 0.100 ps, so
+   INL at ff_cold reads 0.850 LSB against 0.851 with 1 ps and 0.854 with the forced 5 ps. On
+   ``channel`` at tt the power moved from 0.30406 to 0.30414 mW and the wake time not at all
+   (35.477 ns). A 200 ps ceiling without the tighter tolerances moved a delay by 3.8 ps, and a
+   tighter truncation ratio alone (``trtol=2``) by 0.09 ps. ``standby`` keeps its forced 20 ps
+   step, because at 100 ps its current read 0.176 nA against 0.113 nA, and its one run is small.
+
 Open points
 -----------
 
@@ -633,3 +730,9 @@ against the plan's 10%.
 At wake-up the header charges the 19 pF of rail decoupling with a peak of 17.5 mA from ``vdd`` at
 ff_cold. Four channels waking together would draw about 70 mA in 2 ns. No row of this channel
 is broken by it, and staggered headers are left to the four-channel work.
+
+The pulse's spectral peak lies at about 2.7 GHz at ss_cold and 4.0 GHz at tt, and its -10 dB band
+reaches down to 1.6 GHz at ss_cold, so at the slow corners the pulse leaves the UWB band. The low
+band's margin falls about 1.5 dB for each 10 ps of tap spacing, and the channel's tap spacing at
+ss_cold is about 169 ps. The pulse's centre frequency is left to later work, because no row of the
+specification holds it.

@@ -404,3 +404,74 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
        supply, so no change was made. The extraction has no wire resistance, so the dip at the
        oneshot is the dip of the whole net.
      - ``channel`` at every corner on the extracted channel (CI run on commit 90fe8fc).
+
+Review of the drawn channel
+---------------------------
+
+Every cell netlist, the tap chain's layout script, the picture of the channel, the leaf and channel
+configurations, the ``channel`` and ``sweep`` testbenches, the design notes and the pending list
+were read by one reviewer, who also ran ``sweep`` and ``delay`` at ss_cold, a 24 ns ``channel`` run
+at ss_cold saving the inner nodes, a Magic resistance extraction of the drawn ladder at every code,
+and a whole CI run on a slower machine. R21 stands in ``signoff/pending``, and R23 and R24 are
+partly open, as the fixes say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - serious
+     - The ladder's wiring is not simulated, because the extraction is of capacitance only. A
+       resistance extraction at ss_cold gave 715 against 537 ohm at code 0 and 3757 against
+       3383 ohm at code 15, so the full scale grows 6.9% (7.7% at tt), which puts ``sweep`` at
+       about 307 ps against 300 at ss_cold, by a scaled estimate.
+     - Open. ``make resistance`` extracts the drawn ladder with its wiring and prints every code
+       with and without it. The wiring adds 7.67% of the full scale and up to 0.259 LSB to a
+       step, against 1% and 0.05 LSB. A leaf's ``parasitics = "rc"`` does not reach the channel's
+       flat extraction, and ``"rc"`` on the whole channel makes ``sweep`` 22 times slower, so the
+       miss stands in ``signoff/pending`` as ``resistance:ladder`` with a reason that starts with
+       'tool:'.
+     - ``make resistance`` in ``make test``, which fails on a missing figure, and past the limits
+       once that row is gone.
+   * - R22
+     - serious
+     - A clean-clone CI run took 242 min of CPU time on a 2.0 GHz Xeon, about 121 min on two
+       cores, over the 120 min after which a submission does not land. ``channel`` forced a 2 ps
+       step over 220 ns and ``sweep`` a 5 ps step over 174 ns.
+     - The decks let the truncation error set the step (``chgtol=1e-16``, ``trtol=1``, a 200 ps
+       ceiling), so the steps are fine only through the edges and pulses. The delays lie closer to
+       a run forced to 1 ps than before. No row, corner, sample, crossing or fault was dropped.
+     - CPU time of two whole CI runs on one machine, before and after, in README.
+   * - R23
+     - medium
+     - ``vddv`` fell from 1.620 to 1.585 V during a pulse at ss_cold. The shaper's rails were
+       0.5 um metal1 about 80 um long fed at their ends, and its nfet sources reached vss through
+       two 16.5 um verticals.
+     - A metal3 and metal4 vdd band and a metal4 vss band with a via stack beside every lobe
+       driver, and decoupling beside the drivers. ``make resistance`` reads 0.74 to 2.81 ohm on
+       vdd and 0.77 to 4.91 ohm on vss from the pins to each driver (2.8 to 16.6 ohm before), three
+       of ten over the 2 ohm aim. ``channel`` prints ``vddv_dip_mv``, 35.2 mV at ss_cold and
+       43.0 mV at ff_cold. The dip is the rail's charge per pulse over its decoupling and the
+       header's resistance, and the design notes give what meeting 20 mV would cost. Open.
+     - ``channel`` at every corner, ``make resistance``.
+   * - R24
+     - medium
+     - The ``taps`` and ``shaper`` testbenches took pulse widths and spacings typed in per corner,
+       and the drawn lobes a and e lagged b to d by 45 to 50 ps at ss_cold.
+     - Both testbenches, and ``pulse``, are driven by the drawn squarer, delay pair, ladder,
+       oneshot and tap chain and loaded by the next drawn block, with nothing typed in. Lobes a
+       and e were widened, which halves their lag at ss_cold to about 23 and 15 ps. The rest
+       needs the tap chain's first cell, and is open.
+     - ``taps`` and ``shaper`` at their three corners, and ``lowband`` on ``sweep``.
+   * - R25
+     - note
+     - The pulse's spectral peak is 2.7 GHz at ss_cold (4.0 GHz at tt) and its -10 dB band
+       reaches down to 1.6 GHz, so at the slow corners the pulse leaves the UWB band. The low
+       band's margin falls about 1.5 dB for each 10 ps of tap spacing.
+     - Not a row of the specification. Left for later work on the pulse's centre frequency.
+     - Design notes.
