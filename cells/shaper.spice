@@ -7,28 +7,28 @@
 * pre-drivers
 * The pre-driver is a scaled copy of its lobe driver at the same fanout, so the two
 * stages skew the lobe width by equal and opposite amounts at any p/n ratio.
-XMQA drive_a a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 0.55 of its lobe driver; more input loads tap a and narrows the tap pulses at ff_hot
-XMRA drive_a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.55 of its lobe driver
+XMQA drive_a a vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 nf=1 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ lobe driver scaled by 0.55, so both stages have one fanout
+XMRA drive_a a vss vss sky130_fd_pr__nfet_01v8 W=0.55 L=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ lobe driver scaled by 0.55
 XMQB drive_b b vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=2 as=1.624 ad=0.812 ps=12.36 pd=6.18 $ four units of the a pre-driver
 XMRB drive_b b vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 nf=1 as=0.638 ad=0.638 ps=4.98 pd=4.98 $ four units of the a pre-driver
 XMQC drive_c c vdd vdd sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=2 as=2.436 ad=1.218 ps=17.96 pd=8.98 $ six units of the a pre-driver
 XMRC drive_c c vss vss sky130_fd_pr__nfet_01v8 W=3.3 L=0.15 nf=1 as=0.957 ad=0.957 ps=7.18 pd=7.18 $ six units of the a pre-driver
 XMQD drive_d d vdd vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=2 as=1.624 ad=0.812 ps=12.36 pd=6.18 $ four units of the a pre-driver
 XMRD drive_d d vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 nf=1 as=0.638 ad=0.638 ps=4.98 pd=4.98 $ four units of the a pre-driver
-XMQE drive_e e vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 nf=1 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ as a, a little smaller because tap e is the narrowest tap at ff_hot
-XMRE drive_e e vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 nf=1 as=0.261 ad=0.261 ps=2.38 pd=2.38 $ as a
+XMQE drive_e e vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 nf=1 as=0.406 ad=0.406 ps=3.38 pd=3.38 $ one unit, as lobe a
+XMRE drive_e e vss vss sky130_fd_pr__nfet_01v8 W=0.55 L=0.15 nf=1 as=0.1595 ad=0.1595 ps=1.68 pd=1.68 $ one unit, as lobe a
 
 * lobe drivers
-XMPA lobe_a drive_a vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=2 as=1.305 ad=0.6525 ps=10.16 pd=5.08 $ above one unit for the single lobe's wiring, two fingers to fit the pmos row
-XMNA lobe_a drive_a vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=0.15 nf=1 as=0.522 ad=0.522 ps=4.18 pd=4.18 $ above one unit for the single lobe's wiring, edges near 40 ps
+XMPA lobe_a drive_a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 2.5 times the nmos for equal edges into one unit capacitor
+XMNA lobe_a drive_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ edges near 40 ps into one unit capacitor and the port
 XMPB lobe_b drive_b vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=3 as=1.933 ad=1.933 ps=14.49 pd=14.49 $ four units
 XMNB lobe_b drive_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units
 XMPC lobe_c drive_c vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=0.15 nf=4 as=3.262 ad=2.175 ps=24.24 pd=16.16 $ six units
 XMNC lobe_c drive_c vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ six units
 XMPD lobe_d drive_d vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=3 as=1.933 ad=1.933 ps=14.49 pd=14.49 $ four units
 XMND lobe_d drive_d vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four units
-XMPE lobe_e drive_e vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=2 as=1.305 ad=0.6525 ps=10.16 pd=5.08 $ as lobe a
-XMNE lobe_e drive_e vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ as lobe a, trimmed to its pre-driver
+XMPE lobe_e drive_e vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ one unit, as lobe a
+XMNE lobe_e drive_e vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one unit, as lobe a
 
 * lobe capacitors
 XCA1 lobe_a out sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit capacitor, the generator minimum of 2 um by 2 um
@@ -55,11 +55,11 @@ XCE1 lobe_e out sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ unit capacitor
 * about 0.5 V below the pfet threshold, which let the drivers pull lobes a, c and e low.
 XMIP arm_n arm vdd_ungated vdd_ungated sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum, static
 XMIN arm_n arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, arm rises 5 ns before a trigger
-XMHA drive_a arm_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.6 of the a pre-driver pfet, beats it with the tap at ground at every corner
+XMHA drive_a arm_n vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one unit, beats the a pre-driver pfet with its tap at ground at every corner
 XMHB drive_b arm vdd vdd sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=2 as=2.436 ad=1.218 ps=17.96 pd=8.98 $ four units of 2.1, beats the b pre-driver nfet with its tap at 0.7 of the rail, drain per unit as the nfet holds
 XMHC drive_c arm_n vss vss sky130_fd_pr__nfet_01v8 W=5.04 L=0.15 nf=1 as=1.4616 ad=1.4616 ps=10.66 pd=10.66 $ six units, one finger keeps the drain per unit of a
 XMHD drive_d arm vdd vdd sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=2 as=2.436 ad=1.218 ps=17.96 pd=8.98 $ four units, as b
-XMHE drive_e arm_n vss vss sky130_fd_pr__nfet_01v8 W=1.44 L=0.15 nf=1 as=0.4176 ad=0.4176 ps=3.46 pd=3.46 $ 0.6 of the e pre-driver pfet, as a
+XMHE drive_e arm_n vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one unit, as a
 
 * power-up keepers
 * Below the pfet threshold no lobe driver can follow the rail, so the keepers carry the

@@ -7,15 +7,15 @@ set device_dir $out_dir/devices
 # sizes in um, totals over fingers as in the schematic
 set length 0.15
 set taps {a b c d e}
-array set pre_p_w {a 2.5 b 5.6 c 8.4 d 5.6 e 2.4}
+array set pre_p_w {a 1.4 b 5.6 c 8.4 d 5.6 e 1.4}
 array set pre_p_nf {a 1 b 2 c 2 d 2 e 1}
-array set pre_n_w {a 1 b 2.2 c 3.3 d 2.2 e 0.9}
-array set lobe_p_w {a 4.5 b 10.0 c 15.0 d 10.0 e 4.5}
-array set lobe_p_nf {a 2 b 3 c 4 d 3 e 2}
-array set lobe_n_w {a 1.8 b 4.0 c 6.0 d 4.0 e 1.6}
+array set pre_n_w {a 0.55 b 2.2 c 3.3 d 2.2 e 0.55}
+array set lobe_p_w {a 2.5 b 10.0 c 15.0 d 10.0 e 2.5}
+array set lobe_p_nf {a 1 b 3 c 4 d 3 e 1}
+array set lobe_n_w {a 1.0 b 4.0 c 6.0 d 4.0 e 1.0}
 array set lobe_n_nf {a 1 b 1 c 2 d 1 e 1}
 array set hold_kind {a n b p c n d p e n}
-array set hold_w {a 1.5 b 8.4 c 5.04 d 8.4 e 1.44}
+array set hold_w {a 0.84 b 8.4 c 5.04 d 8.4 e 0.84}
 array set hold_nf {a 1 b 2 c 1 d 2 e 1}
 set inverter_p_w 0.84
 set inverter_n_w 0.42
@@ -238,7 +238,7 @@ foreach t $taps {
     incr index
 }
 
-set right [expr {$column_right(e) + 1.0}]
+set right [expr {max($column_right(e) + 1.0, $bar_end(e) + 0.45 + $stack_w)}]
 set left 0.0
 
 # a stack of vias from metal1 to metal4 over one rectangle, each cut layer an array
