@@ -29,8 +29,17 @@ by `python3 -m stillpulse.datasheet` from the values of one `signoff run
 signoff/stillpulse.toml`. Every block is drawn, and every testbench of the rows simulates the
 whole channel's flat extraction, the wires between the blocks included. The sequencer's kit
 buffers are simulated from the kit's own layout of sky130_fd_sc_hd__buf_2, extracted. The block
-testbenches of the `model` row simulate the leaves' own extractions. The extraction is of
-capacitance only.
+testbenches of the `model` row simulate the leaves' own extractions.
+
+The extraction is of capacitance only, so no row sees the wiring's resistance. `make resistance`
+extracts the drawn ladder and the drawn shaper again with every wire, contact and via as a
+resistor and shows what that leaves out. In the ladder the wiring adds 7.67% of the full scale at
+tt (6.90% at ss_cold) and up to 0.26 LSB to a step, against the plan's 1% and 0.05 LSB, so that
+figure stands unmet in `signoff/pending`. signoff applies a leaf's resistance extraction only to
+that leaf, never inside the channel's flat extraction, and the whole channel extracted with
+resistance makes `sweep` about 22 times slower. In the shaper the supply pins reach each lobe
+driver through 0.74 to 2.81 ohm on vdd and 0.77 to 4.91 ohm on vss, three of ten over the 2 ohm
+aim, which adds an estimated 1 to 2 mV at the peak lobe current.
 
 Figures from the CI run of .ci/run on commit 90fe8fc, on a clean clone with an empty HOME.
 
@@ -163,7 +172,7 @@ PyPI into `build/venv`, and every target that runs Python or a testbench makes i
 make all        # the Python packages, the sequencer for ngspice's d_cosim and every drawn cell
 make layout     # every leaf and then the channel, into build/layout/
 make picture    # renders doc/channel.png and doc/core.png from the drawn cells
-make resistance # the drawn ladder's wiring resistance at every code, judged against 1% and 0.05 LSB
+make resistance # the wiring resistance of the drawn ladder at every code and of the shaper's supply
 make seq        # the sequencer's testbench in Icarus and Verilator, its reset test and a netlist run
 make flow       # the sequencer through the OpenROAD flow, into build/flow/
 make crossings  # each block's shortest testbench once at every crossing
@@ -190,7 +199,7 @@ of CPU time and gave the same figures and verdicts.
 | `ladder` | 15 res_high_po units (W 2.85 um, L 0.51 um) in series groups of 8, 4, 2 and 1 from `src`, each bypassed by an nfet (4, 8, 16 and 32 um for bits 3 to 0) and bridged by a cap_mim_m3_1 |
 | `oneshot` | precharged node with a MIM, a pseudo-NMOS NAND of trigger, node and `arm`, and an inverter, held off while `arm` is low |
 | `taps` | one inverter for tap a, then four three-inverter cells for taps b to e, alternating in polarity |
-| `shaper` | for each tap a pre-driver and a lobe driver at one fanout, into 1, 4, 6, 4 and 1 unit MIM capacitors (2 um by 2 um) on `out`; drive nodes held at their idle level while `arm` is low, and res_high_po keepers on the lobe nodes for the rail's ramp |
+| `shaper` | for each tap a pre-driver and a lobe driver at one fanout, into 1, 4, 6, 4 and 1 unit MIM capacitors (2 um by 2 um) on `out`; drive nodes held at their idle level while `arm` is low, res_high_po keepers on the lobe nodes for the rail's ramp, vdd and vss bands with a via stack beside each lobe driver, and MOS decoupling beside the drivers |
 | `header` | pfet power switch (W 240 um, L 0.25 um) with 19 pF of MOS decoupling on `vddv` in twenty equal instances, and a gate driver that ramps the rail in 2 ns or more |
 
 ## Signals
@@ -257,8 +266,14 @@ which `sleep` at the header, from 1 ns after the edge, is not within 2% of the l
 table gives. The wake-up time runs from `en` to the energy centroid of the first in-spec pulse.
 The power is the channel's supply power over whole periods from the third armed trigger to the
 last. `arm_dip_mv` is the largest fall of `arm` under its median level from the first armed
-trigger to 3 ns after the last. It reads 43.6 to 69.4 mV over the five corners on the extracted
-channel, under a tenth of the supply.
+trigger to 3 ns after the last. `vddv_dip_mv` is the largest fall of the gated rail under its
+level at an armed trigger, within 3 ns of that trigger.
+
+The testbenches let the truncation error set the time step (`chgtol=1e-16`, `trtol=1`, a 200 ps
+ceiling), so the step is a few picoseconds through each edge and pulse and long between them.
+Against a run forced to 1 ps steps the `sweep` delays agree within 0.05 ps. `standby` keeps a
+forced 20 ps step, because its leakage of about 0.1 nA is the integral of the trigger's coupled
+charge over many edges.
 
 The `model` testbench runs at each corner. It takes the model's parameters from block runs on the
 same netlists as the rows, writes them into its run folder, runs the model in Icarus and
