@@ -42,6 +42,11 @@ set switch_outer(1) tap1
 set switch_middle(0) tap1
 set switch_outer(0) vss
 
+# cuts in the via stacks on each switch's bars; bits 3 and 2 keep fewer so that the wiring
+# they drop out of the path stays in step with the wiring of the groups they bypass
+array set middle_cuts {2 2 1 5 0 3}
+array set outer_cuts {2 2 1 3}
+
 # each group bridge by bit: the nets on its top plate and on its bottom plate
 set bridge_top(3) src
 set bridge_bottom(3) tap3
@@ -54,6 +59,7 @@ set bridge_bottom(0) vss
 
 set track_pitch 0.8
 set track_w 0.3
+set link_cuts 5
 
 file mkdir $device_dir
 cellname rename (UNNAMED) $top
@@ -61,6 +67,27 @@ load $top
 snap internal
 
 source [file join [file dirname [info script]] drawing.tcl]
+
+# rows of cuts along a bar or track
+proc via1_row {x y n} {
+    set length [expr {0.32 * $n - 0.06}]
+    pad m1 $x $y [expr {$length + 0.24}] 0.5
+    pad via1 $x $y $length 0.26
+    pad m2 $x $y [expr {$length + 0.24}] 0.5
+}
+proc via2_row {x y n} {
+    set length [expr {0.4 * $n - 0.12}]
+    pad m2 $x $y [expr {$length + 0.22}] 0.5
+    pad via2 $x $y $length 0.28
+    pad m3 $x $y [expr {$length + 0.22}] 0.5
+}
+proc via3_row {x y n} {
+    set length [expr {0.4 * $n - 0.08}]
+    pad m3 $x $y [expr {$length + 0.24}] 0.5
+    pad via3 $x $y $length 0.32
+    pad m4 $x $y [expr {$length + 0.24}] 0.5
+}
+proc stack_row {x y n} { via1_row $x $y $n; via2_row $x $y $n }
 
 # resistor row in one guard ring
 set suffix [string map {. p} [format %.2f $unit_w]]
@@ -99,7 +126,7 @@ for {set i 0} {$i < $slots} {incr i} {
     set x [pad_x $r]
     set y [top_y $net]
     vwire m1 $x [lindex $r 1] [expr {$y + 0.25}] 0.5
-    via1 $x $y
+    via1_row $x $y $link_cuts
     if {$net eq "vss"} { pad mcon $x $ring_top 0.17 0.17 }
     dict lappend spans $net $x
 }
@@ -122,7 +149,7 @@ for {set i 0} {$i < $slots} {incr i} {
     } else {
         set y [bottom_y $net]
         vwire m1 $x [expr {$y - 0.25}] [lindex $r 3] 0.5
-        via1 $x $y
+        via1_row $x $y $link_cuts
         dict lappend spans $net $x
     }
 }
@@ -143,9 +170,16 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
     if {$bit == 3} {
         lappend rising $switch_outer($bit) [bar_stack $s bottom]
     } elseif {$switch_outer($bit) ne "vss"} {
-        lappend rising $switch_outer($bit) [bar_stack $s bottom $right_column]
+        lassign [dict get $s bottom] x y
+        hwire m1 $y $x $right_column 0.5
+        stack_row [expr {$right_column - 0.16 * ($outer_cuts($bit) - 1)}] $y $outer_cuts($bit)
+        lappend rising $switch_outer($bit) [list $right_column $y]
     }
-    if {$switch_middle($bit) ne "src"} { lappend rising $switch_middle($bit) [bar_stack $s top] }
+    if {$switch_middle($bit) ne "src"} {
+        lassign [dict get $s top] x y
+        stack_row $x $y $middle_cuts($bit)
+        lappend rising $switch_middle($bit) [list $x $y]
+    }
     set strip_x [expr {$right_column + 2.2}]
     set strip_index 0
     set top_y $switch_top_y
@@ -326,6 +360,20 @@ hwire m2 [top_y vss] [expr {$rx2 - 1.0}] $vss_column $track_w
 via2 $vss_column [top_y vss]
 vwire m3 $vss_column $vss_y [top_y vss] 0.5
 stack $vss_column $vss_y
+
+# group 1's vss end down to the bit 0 switch's vss bar on metal4
+set group1_x [pad_x [lindex $top_pads [lsearch $bottom_net tap1]]]
+set strap_x [expr {$group1_x + 1.7}]
+stack_row $group1_x [top_y vss] $link_cuts
+stack_row $strap_x [top_y vss] 3
+hwire m3 [top_y vss] $group1_x $strap_x 0.5
+via3_row $strap_x [top_y vss] 3
+lassign [dict get $switch(0) bottom] x bar_y bar_x1 bar_x2
+vwire m4 $strap_x [expr {$bar_y - 0.25}] [top_y vss] 1.2
+set landing_x [expr {$bar_x2 - 0.5}]
+stack_row $landing_x $bar_y 3
+via3_row $landing_x $bar_y 3
+hwire m4 $bar_y $landing_x $strap_x 0.5
 
 # ports
 lassign [dict get $switch(3) top] sx sy
