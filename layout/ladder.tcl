@@ -57,6 +57,8 @@ set bridge_bottom(1) tap1
 set bridge_top(0) tap1
 set bridge_bottom(0) vss
 
+# Tracks stay 0.3 um wide on metal2 alone. Wider or doubled tracks add capacitance on tap3 and
+# on group 8's nodes, which sit on src at codes 0 to 7 and lengthen the 7 to 8 delay step.
 set track_pitch 0.8
 set track_w 0.3
 set link_cuts 5
