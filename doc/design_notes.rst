@@ -655,9 +655,36 @@ Wiring resistance of the drawn ladder
    extraction (the ladder's own extraction held 2252 wire resistors, the channel's none), and
    ``"rc"`` on the whole channel took a ``sweep`` run at tt from 48 s to 1044 s, with full scale
    188.4 to 197.5 ps, DNL 0.225 to 0.292 LSB, INL 0.326 to 0.420 LSB and amplitude 209.0 to
-   169.4 mVpp (every leaf's wiring, not the ladder's alone). The miss stands in
+   169.4 mVpp (every leaf's wiring, not the ladder's alone).
+
+Links and switch bars redrawn
+   Every link hung on single vias and the switch bars reached their buses through single-cut
+   stacks. Each unit link now lands on a row of five via1 cuts, the switch bars carry rows of
+   cuts (bit 1 five and three, bit 2 two and two, bit 0 three), and group 1's vss end is
+   strapped on metal4 to the vss bar of the bit 0 switch. ``make resistance`` then reads 2.98% of
+   the full scale at tt and 2.69% at ss_cold, and the worst step moves by 0.102 LSB (11 to 12),
+   against 1% and 0.05 LSB. On ``sweep`` (extracted channel) DNL and INL read 0.325 and 0.893 LSB
+   at ff_cold and 0.319 and 0.821 LSB at ff_hot (0.268 and 0.850, 0.259 and 0.778 before), and the
+   full scale 151.8 ps at ff_hot and 290.2 ps at ss_cold. Each head of a unit adds about 3.4 ohm
+   through its poly contacts, which sets a floor near 7.5 ohm on every link, and the switches'
+   diffusion contacts are 185 ohm a cut. The 17 ohm of the tap3 bus lies in the path only at codes
+   4 to 11, so it sets the 11 to 12 step. A link on the top tracks reads 13.5 to 15.5 ohm against
+   9.4 to 10.6 ohm on the bottom tracks, for a cause not found. The miss stands in
    ``signoff/pending`` as ``resistance:ladder``, and ``make resistance`` fails when the wiring
-   passes its limits and that row is absent.
+   passes its limits and that row is absent. Meeting both limits likely needs a shorter tap3
+   route, with the bit switches nearer slots 14 and 15.
+
+Wider and doubled ladder tracks
+   With 0.5 um tracks, metal3 laid over the top tracks and over the tap3, tap1 and unit2 buses,
+   and the cuts and strap above, ``make resistance`` gave 2.24% at tt and 2.03% at ss_cold, and the
+   worst step moved by 0.049 LSB at ss_cold and 0.041 LSB at tt. On ``sweep`` (extracted channel)
+   the ff_cold DNL rose to 0.61 LSB and the INL to 1.12 LSB, with a 16.6 ps step from code 7 to 8.
+   The capacitance-only extraction put 7.4 fF more on tap3, about 4 fF more on each group 4 node
+   and 0.5 to 1.6 fF more on each group 8 node. These nodes sit on ``src`` at codes 0 to 7, and the
+   DNL moved by about 0.1 LSB for each femtofarad on tap3. The tracks went back to 0.3 um on metal2
+   alone. A tap3 bus on metal3 alone gave 0.44 LSB DNL and 0.97 LSB INL at ff_cold at 0.5 um and
+   0.43 and 0.96 LSB at 0.3 um, and a 0.3 um metal3 run doubling the bus east of slot 10 gave 0.40
+   and 0.94 LSB with the 11 to 12 step still moved by 0.088 LSB, so the bus stays on metal2.
 
 Shaper supply wiring
    The shaper's rails were 0.5 um metal1 fed from the west pin, and its nmos sources reached vss
@@ -665,27 +692,28 @@ Shaper supply wiring
    drivers' sources that measured 2.8 to 16.6 ohm on vdd and 5.7 to 10.7 ohm on vss
    (``make resistance`` on the layout before the change). A metal3 and metal4 band over a widened
    vdd rail, a metal4 vss band fed from a via stack beside each lobe nmos, and large stacks at the
-   pins bring it to 0.74 to 2.81 ohm on vdd and 0.77 to 4.91 ohm on vss. Drivers c and e on vss
-   and e on vdd stay over the 2 ohm aim, mostly in the generator's own contact strips (about 1
-   ohm in c's 3 um fingers and 3 ohm in e's 1.6 um finger). The figures run from each pin to the
+   pins bring it to 0.47 to 1.23 ohm on vdd and 0.77 to 2.29 ohm on vss. Driver c on vss stays over
+   the 2 ohm aim, mostly in the generator's own contact strip along its 3 um fingers. The figures run from each pin to the
    device terminal with the diffusion and its contacts shorted, because the kit's device models
    already carry those. Cuts along a band are drawn as separate patches, because Magic's resistance
    extraction takes one contact area as a single lump. At the peak lobe currents of about 1.1 mA
    (pfet c) and 1.2 mA (nfet d) at tt, the remaining resistance adds about 0.8 mV on vdd and 1.5
-   mV on vss, an estimate from those resistances and currents, not from a run with the resistor
-   network.
+   mV on vss (2.5 mV at nfet c), an estimate from those resistances and currents, not from a run
+   with the resistor network.
 
 Lobes a and e late once drawn
    Through the drawn oneshot, tap chain and shaper (``pulse``, extracted), lobe a's first edge
    lagged its tap by 195 ps at ss_cold against 139 ps for lobe c, and lobe a was 131 ps wide
    against 173 to 182 ps. The a and e pre-drivers, lobe drivers and holds were widened about 1.8
-   times, which gives 166 and 158 ps and widths of 159 and 175 ps. Against the mean centre of
-   lobes b to d at ss_cold, lobe a is still about 23 ps late and lobe e about 15 ps (37 and 35 ps
-   before). Wider pre-drivers lined lobe a up within 3 ps at ss_cold and tt, but they narrowed the
-   tap pulses until lobe e did not switch at ff_hot, so the rest is left to the tap chain's first
-   cell and its load on tap e. A metal4 vss band over the drive wiring added about 7 ps to lobe a,
-   so the band stops under the nmos sources. On ``sweep`` at ss_cold (extracted channel) the
-   bandwidth moved from 2.50 to 2.35 GHz and the low band from 24.1 to 25.5 dB with this change.
+   times, which gave 166 and 158 ps and widths of 159 and 175 ps, and lobe a about 23 ps late
+   against the mean centre of lobes b to d at ss_cold (37 ps before). The wider a and e
+   pre-drivers load taps a and e, and at fs, 1.98 V, 70 C the pulse then died in the tap chain:
+   ``sweep`` at that crossing gave 17.0 mVpp and a low band of 16.5 dB (extracted channel), and
+   84.9 mVpp at fs, 1.8 V, 27 C. Wider pre-drivers still lined lobe a up within 3 ps at ss_cold
+   and tt, but lost lobe e at ff_hot. The a and e columns went back to their former sizes, which
+   gives 178.9 and 195.3 mVpp at those two crossings, so lobes a and e lag b to d as before and
+   their balance is left to the tap chain's first cell and its load on tap e. A metal4 vss band
+   over the drive wiring added about 7 ps to lobe a, so the band stops under the nmos sources.
 
 The gated rail's dip at a pulse
    ``channel`` prints ``vddv_dip_mv``, the largest fall of ``vddv`` under its level at an armed

@@ -431,8 +431,10 @@ partly open, as the fixes say.
        3383 ohm at code 15, so the full scale grows 6.9% (7.7% at tt), which puts ``sweep`` at
        about 307 ps against 300 at ss_cold, by a scaled estimate.
      - Open. ``make resistance`` extracts the drawn ladder with its wiring and prints every code
-       with and without it. The wiring adds 7.67% of the full scale and up to 0.259 LSB to a
-       step, against 1% and 0.05 LSB. A leaf's ``parasitics = "rc"`` does not reach the channel's
+       with and without it. Links on rows of five cuts, more cuts on the switch bars and a
+       metal4 strap for group 1's vss end took the wiring from 7.67% to 2.98% of the full scale
+       and from 0.259 to 0.102 LSB on a step, against 1% and 0.05 LSB. Wider tracks came nearer
+       but put enough capacitance on tap3 to take DNL at ff_cold to 0.61 LSB. A leaf's ``parasitics = "rc"`` does not reach the channel's
        flat extraction, and ``"rc"`` on the whole channel makes ``sweep`` 22 times slower, so the
        miss stands in ``signoff/pending`` as ``resistance:ladder`` with a reason that starts with
        'tool:'.
@@ -453,8 +455,8 @@ partly open, as the fixes say.
        0.5 um metal1 about 80 um long fed at their ends, and its nfet sources reached vss through
        two 16.5 um verticals.
      - A metal3 and metal4 vdd band and a metal4 vss band with a via stack beside every lobe
-       driver, and decoupling beside the drivers. ``make resistance`` reads 0.74 to 2.81 ohm on
-       vdd and 0.77 to 4.91 ohm on vss from the pins to each driver (2.8 to 16.6 ohm before), three
+       driver, and decoupling beside the drivers. ``make resistance`` reads 0.47 to 1.23 ohm on
+       vdd and 0.77 to 2.29 ohm on vss from the pins to each driver (2.8 to 16.6 ohm before), one
        of ten over the 2 ohm aim. ``channel`` prints ``vddv_dip_mv``, 35.2 mV at ss_cold and
        43.0 mV at ff_cold. The dip is the rail's charge per pulse over its decoupling and the
        header's resistance, and the design notes give what meeting 20 mV would cost. Open.
@@ -464,9 +466,10 @@ partly open, as the fixes say.
      - The ``taps`` and ``shaper`` testbenches took pulse widths and spacings typed in per corner,
        and the drawn lobes a and e lagged b to d by 45 to 50 ps at ss_cold.
      - Both testbenches, and ``pulse``, are driven by the drawn squarer, delay pair, ladder,
-       oneshot and tap chain and loaded by the next drawn block, with nothing typed in. Lobes a
-       and e were widened, which halves their lag at ss_cold to about 23 and 15 ps. The rest
-       needs the tap chain's first cell, and is open.
+       oneshot and tap chain and loaded by the next drawn block, with nothing typed in. Widening
+       lobes a and e halved their lag at ss_cold, but their wider pre-drivers lost the pulse in
+       the tap chain at fs, 1.98 V, 70 C, so they keep their former sizes. Their balance needs
+       the tap chain's first cell and its load on tap e, and is open.
      - ``taps`` and ``shaper`` at their three corners, and ``lowband`` on ``sweep``.
    * - R25
      - note

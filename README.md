@@ -33,13 +33,13 @@ testbenches of the `model` row simulate the leaves' own extractions.
 
 The extraction is of capacitance only, so no row sees the wiring's resistance. `make resistance`
 extracts the drawn ladder and the drawn shaper again with every wire, contact and via as a
-resistor and shows what that leaves out. In the ladder the wiring adds 7.67% of the full scale at
-tt (6.90% at ss_cold) and up to 0.26 LSB to a step, against the plan's 1% and 0.05 LSB, so that
+resistor and shows what that leaves out. In the ladder the wiring adds 2.98% of the full scale at
+tt (2.69% at ss_cold) and up to 0.10 LSB to a step, against the plan's 1% and 0.05 LSB, so that
 figure stands unmet in `signoff/pending`. signoff applies a leaf's resistance extraction only to
 that leaf, never inside the channel's flat extraction, and the whole channel extracted with
 resistance makes `sweep` about 22 times slower. In the shaper the supply pins reach each lobe
-driver through 0.74 to 2.81 ohm on vdd and 0.77 to 4.91 ohm on vss, three of ten over the 2 ohm
-aim, which adds an estimated 1 to 2 mV at the peak lobe current.
+driver through 0.47 to 1.23 ohm on vdd and 0.77 to 2.29 ohm on vss, one of ten over the 2 ohm
+aim, which adds an estimated 1 to 3 mV at the peak lobe current.
 
 Figures from the CI run of .ci/run on commit 90fe8fc, on a clean clone with an empty HOME.
 
