@@ -33,8 +33,8 @@ Cpad out 0 0.3p
 
 * The step follows the signal rather than a fixed ceiling. A charge tolerance scaled to the
 * femtofarad nodes and a tight truncation ratio take steps of a few picoseconds through each
-* pulse and long ones between them, with the delays of a forced 1 ps step within 0.05 ps.
-.options chgtol=1e-16 trtol=1
+* pulse and long ones between them, with the delays of a forced 1 ps step within 0.1 ps.
+.options chgtol=1e-16 trtol=2
 .tran 1p 174n 0 200p
 
 .control
