@@ -731,18 +731,19 @@ The gated rail's dip at a pulse
 Testbench time step and CPU time
    The ``channel``, ``sweep``, ``delay``, ``pulse`` and model decks forced their largest step to
    1 to 5 ps over the whole record, so ngspice took 110,428 steps for ``channel`` and 35,110 for
-   ``sweep`` however quiet the circuit was. The decks now set ``chgtol=1e-16`` and ``trtol=1``
-   with a 200 ps ceiling, so the truncation error sets the step: a few picoseconds through each
-   edge and pulse, and long steps between them. On the extracted channel at ff_cold, ``sweep``
-   took 10,020 steps and 24 s against 35,110 steps and 51 s, and at tt ``channel`` took 8,117
-   steps and 24 s against 110,428 steps and 150 s (``signoff sim`` runs side by side, the same
-   deck before and after, on the AMD EPYC machine named in README). Against a run forced to 1 ps (174,308 steps), the new ``sweep`` delays lie within
-   0.050 ps at tt and 0.030 ps at ff_cold, where the old ones lay within 0.050 and 0.100 ps, so
-   INL at ff_cold reads 0.850 LSB against 0.851 with 1 ps and 0.854 with the forced 5 ps. On
-   ``channel`` at tt the power moved from 0.30406 to 0.30414 mW and the wake time not at all
-   (35.477 ns). A 200 ps ceiling without the tighter tolerances moved a delay by 3.8 ps, and a
-   tighter truncation ratio alone (``trtol=2``) by 0.09 ps. ``standby`` keeps its forced 20 ps
-   step, because at 100 ps its current read 0.176 nA against 0.113 nA, and its one run is small.
+   ``sweep`` however quiet the circuit was. The decks now set ``chgtol=1e-16`` with a 200 ps
+   ceiling and a truncation ratio of 1 (2 in ``sweep``), so the truncation error sets the step: a
+   few picoseconds through each edge and pulse, and long steps between them. On the extracted
+   channel at ff_cold, ``sweep`` took 7,551 steps and 21 s against 35,110 steps and 55 s, and at
+   tt ``channel`` took 8,117 steps and 24 s against 110,428 steps and 150 s (``signoff sim`` runs
+   side by side, the same deck before and after, on the AMD EPYC machine named in README).
+   Against a ``sweep`` forced to 1 ps steps (174,308 steps), the delays lie within 0.10 ps at tt
+   with a ratio of 2 and 0.07 ps with 1, and the forced 5 ps step of before lay within 0.05 ps at
+   tt and 0.10 ps at ff_cold. DNL and INL at ff_cold move by under 0.007 LSB between the two
+   settings. On ``channel`` at tt the power moved from 0.30406 to 0.30414 mW and the wake time
+   not at all (35.477 ns). A 200 ps ceiling without the tighter charge tolerance moved a delay by
+   3.8 ps. ``standby`` keeps its forced 20 ps step, because at 100 ps its current read 0.176 nA
+   against 0.113 nA, and its one run is small.
 
 Open points
 -----------

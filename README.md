@@ -269,9 +269,10 @@ last. `arm_dip_mv` is the largest fall of `arm` under its median level from the 
 trigger to 3 ns after the last. `vddv_dip_mv` is the largest fall of the gated rail under its
 level at an armed trigger, within 3 ns of that trigger.
 
-The testbenches let the truncation error set the time step (`chgtol=1e-16`, `trtol=1`, a 200 ps
-ceiling), so the step is a few picoseconds through each edge and pulse and long between them.
-Against a run forced to 1 ps steps the `sweep` delays agree within 0.05 ps. `standby` keeps a
+The testbenches let the truncation error set the time step (`chgtol=1e-16`, a truncation ratio of
+1, or 2 in `sweep`, and a 200 ps ceiling), so the step is a few picoseconds through each edge and
+pulse and long between them. Against a run forced to 1 ps steps the `sweep` delays agree within
+0.1 ps. `standby` keeps a
 forced 20 ps step, because its leakage of about 0.1 nA is the integral of the trigger's coupled
 charge over many edges.
 
