@@ -147,7 +147,10 @@ Every row of the specification is listed below with its worst figure over the fi
 over the 30 fixed-seed mismatch samples at tt), the corner where it falls, and its source. Every
 block is drawn, and the testbenches of the rows simulate the whole channel's flat extraction,
 the wires between the blocks included, with the sequencer's kit buffers extracted from the
-kit's own layout. The extraction is of capacitance only. Every figure of the table comes from
+kit's own layout. The extraction is of capacitance only. ``make resistance`` extracts the drawn
+ladder and shaper again with their wiring as resistors: the ladder's wiring adds 2.98% of the full
+scale at tt and up to 0.10 LSB to a step, which no figure of the table includes, and the shaper's
+supply pins reach each lobe driver through 0.47 to 2.29 ohm. Every figure of the table comes from
 one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and no figure of it
 comes from the model alone. The table is written by
 ``python3 -m stillpulse.datasheet`` from that run's values, and the curves below are rendered by
@@ -156,7 +159,7 @@ from ``make picture``.
 
 .. include:: figures.rst
 
-One binding row is missed: the model's agreement with the transistors (7.82% of full scale at
+One binding row is missed: the model's agreement with the transistors (8.12% of full scale at
 ff_cold against 5%), described under Model below. The stretch row on DNL is missed by 0.020 LSB
 at ff_cold, and the stretch row on amplitude is met. The mismatch rows take 30 fixed seeds at tt.
 The sequencer's rows come from its testbench (no corners) and from the flow, whose slacks are the
@@ -454,9 +457,15 @@ These are open, and ``signoff/pending`` lists them:
 * The drawn ladder's own row (its resistance DNL at DC, 0.90 LSB at ss_cold against 0.5) and the
   drawn delay pair's own row (full scale between two fixed kit ladders, 337 ps at ss_cold against
   300) are missed. The channel's delay rows are met.
-* INL at ff, 1.98 V, 70 C with high passives is 1.20 LSB against 1.
+* INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB against 1.
 * Four rows of the leaves' own configurations, taken from the plan's budgets, are missed on their
   extractions: the squarer's delay (70.9 ps at tt against 40), the oneshot's pulse width
-  (114.1 ps at tt against 75 to 90), the tap spacing (116.4 ps at tt against 75 to 90) and its
-  spread (20.4% at ss_cold against 10%). The pulse still matches the lobe spacing, and the
+  (114.1 ps at tt against 75 to 90), the tap spacing (120.7 ps at tt against 75 to 90) and its
+  spread (23.8% at ss_cold against 10%). The pulse still matches the lobe spacing, and the
   channel's pulse rows are met.
+* The ladder's wiring adds 2.98% of the full scale at tt and up to 0.10 LSB to a step, against the
+  plan's 1% and 0.05 LSB (``make resistance``). No row sees it, because the extraction is of
+  capacitance only.
+* The gated rail falls 35.2 mV at ss_cold and 43.0 mV at ff_cold during a pulse
+  (``vddv_dip_mv`` on ``channel``), against the plan's 20 mV. No row fails by it.
+* Lobes a and e lag lobes b to d by about 35 to 50 ps at ss_cold through the drawn shaper.

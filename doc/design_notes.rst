@@ -502,11 +502,13 @@ Block testbenches driven by stand-ins
    oneshot gives 175.6 ps and its spacings are 191.6, 152.9, 172.3 and 158.8 ps (22.9% spread), so
    the leaf figures described a stimulus that the channel never makes. Both testbenches, and
    ``pulse``, are now driven by the drawn squarer, delay pair and ladder at code 8 and the drawn
-   oneshot, and loaded by the next drawn block and the port. With ``signoff run`` of
-   ``signoff/taps.toml`` the mean spacing is 119.5 ps at tt, and the spread is 16.7%, 23.0% and
+   oneshot, and loaded by the next drawn block and the port. Before the shaper's supply bands were
+   drawn, ``signoff run`` of ``signoff/taps.toml`` gave a mean spacing of 119.5 ps at tt and a spread of 16.7%, 23.0% and
    9.6% at tt, ss_cold and ff_hot, against 121.6 ps and 16.8%, 22.9% and 10.0% in the drawn
-   channel at code 8. With ``signoff run`` of ``signoff/shaper.toml`` the amplitude is 216.1,
-   165.1 and 236.5 mVpp (209.2, 157.2 and 230.0 mVpp in the channel). Lobes a and e lag the mean
+   channel at code 8, and ``signoff/shaper.toml`` an amplitude of 216.1, 165.1 and 236.5 mVpp
+   (209.2, 157.2 and 230.0 mVpp in the channel). With the bands, the CI run on commit 4d3f17f
+   gives 120.7 ps and 17.4%, 23.8% and 10.2% on ``taps`` and 215.2, 164.4 and 234.0 mVpp on
+   ``shaper``. Lobes a and e lag the mean
    of b to d through the shaper by 33 and 25 ps at tt and by 53 and 39 ps at ss_cold (33 and 27 ps,
    and 50 and 44 ps, in the channel). In the channel, lobe a is 27 to 29% narrower than b to d at
    the three corners.

@@ -445,9 +445,9 @@ partly open, as the fixes say.
      - A clean-clone CI run took 242 min of CPU time on a 2.0 GHz Xeon, about 121 min on two
        cores, over the 120 min after which a submission does not land. ``channel`` forced a 2 ps
        step over 220 ns and ``sweep`` a 5 ps step over 174 ns.
-     - The decks let the truncation error set the step (``chgtol=1e-16``, ``trtol=1``, a 200 ps
-       ceiling), so the steps are fine only through the edges and pulses. The delays lie closer to
-       a run forced to 1 ps than before. No row, corner, sample, crossing or fault was dropped.
+     - The decks let the truncation error set the step (``chgtol=1e-16``, a truncation ratio of 1,
+       or 2 in ``sweep``, and a 200 ps ceiling), so the steps are fine only through the edges and
+       pulses. The ``sweep`` delays lie within 0.1 ps of a run forced to 1 ps. No row, corner, sample, crossing or fault was dropped.
      - CPU time of two whole CI runs on one machine, before and after, in README.
    * - R23
      - medium

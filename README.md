@@ -41,31 +41,31 @@ resistance makes `sweep` about 22 times slower. In the shaper the supply pins re
 driver through 0.47 to 1.23 ohm on vdd and 0.77 to 2.29 ohm on vss, one of ten over the 2 ohm
 aim, which adds an estimated 1 to 3 mV at the peak lobe current.
 
-Figures from the CI run of .ci/run on commit 90fe8fc, on a clean clone with an empty HOME.
+Figures from the CI run of .ci/run on commit 4d3f17f, on a clean clone with an empty HOME.
 
 | Row | Figure | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | function_typical | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
 | function | missed, extra or out-of-spec pulses in a whole enable-burst-sleep cycle | at most 0 pulses | 0 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
-| wake | enable to the first in-spec pulse, sequencer in d_cosim | at most 50 ns | 35.89 | ss_cold | met | transistors: extracted channel, sequencer RTL in d_cosim |
-| power | average supply power at 100 MHz repetition, mid-scale code | at most 1.2 mW | 0.3041 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
-| standby | channel supply current asleep, sequencer cells excluded | at most 200 nA | 0.1133 | ff_hot | met | transistors: extracted channel |
-| dnl | delay DNL, endpoint fit, all 16 codes | at most 0.5 LSB | 0.2703 | ff_cold | met | transistors: extracted channel |
-| inl | delay INL, endpoint fit, all 16 codes | at most 1 LSB | 0.8539 | ff_cold | met | transistors: extracted channel |
-| dnl_mismatch | delay DNL in the fixed-seed mismatch run | at most 0.5 LSB | 0.2807 | tt sample 21 | met | transistors: extracted channel |
-| inl_mismatch | delay INL in the fixed-seed mismatch run | at most 1 LSB | 0.386 | tt sample 1 | met | transistors: extracted channel |
-| fullscale | delay at code 15 less delay at code 0 | 150 to 300 ps | 152.9 to 291.6 | ff_hot, ss_cold | met | transistors: extracted channel |
-| amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 157 | ss_cold | met | transistors: extracted channel |
-| bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 2.496 | ss_cold | met | transistors: extracted channel |
-| lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 24.08 | ss_cold | met | transistors: extracted channel |
-| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 7.824 | ff_cold | missed | model against transistors (extracted leaves) |
+| wake | enable to the first in-spec pulse, sequencer in d_cosim | at most 50 ns | 35.9 | ss_cold | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| power | average supply power at 100 MHz repetition, mid-scale code | at most 1.2 mW | 0.3049 | tt | met | transistors: extracted channel, sequencer RTL in d_cosim |
+| standby | channel supply current asleep, sequencer cells excluded | at most 200 nA | 0.1252 | ff_hot | met | transistors: extracted channel |
+| dnl | delay DNL, endpoint fit, all 16 codes | at most 0.5 LSB | 0.3236 | ff_cold | met | transistors: extracted channel |
+| inl | delay INL, endpoint fit, all 16 codes | at most 1 LSB | 0.8891 | ff_cold | met | transistors: extracted channel |
+| dnl_mismatch | delay DNL in the fixed-seed mismatch run | at most 0.5 LSB | 0.289 | tt sample 25 | met | transistors: extracted channel |
+| inl_mismatch | delay INL in the fixed-seed mismatch run | at most 1 LSB | 0.412 | tt sample 20 | met | transistors: extracted channel |
+| fullscale | delay at code 15 less delay at code 0 | 150 to 300 ps | 151.8 to 290.3 | ff_hot, ss_cold | met | transistors: extracted channel |
+| amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 156.4 | ss_cold | met | transistors: extracted channel |
+| bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 2.501 | ss_cold | met | transistors: extracted channel |
+| lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 23.76 | ss_cold | met | transistors: extracted channel |
+| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 8.122 | ff_cold | missed | model against transistors (extracted leaves) |
 | seq_bench | self-checking bench of the sequencer around the model, Icarus and Verilator | at most 0 failures | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | seq_reset | outputs still unknown after reset, in Icarus | at most 0 outputs | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | flow_violations | routing and DRC violations of the sequencer from the kit's stock OpenROAD flow | at most 0 violations | 0 | worst of four kit views | met | routed layout from OpenROAD |
 | setup_slack | worst setup slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 1.233 | worst of four kit views | met | routed layout from OpenROAD |
 | hold_slack | worst hold slack of the sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1019 | worst of four kit views | met | routed layout from OpenROAD |
-| amplitude_stretch | sweep.vpp_mv | at least 100 mV | 209 | tt | met (stretch) | transistors: extracted channel |
-| dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.2703 | ff_cold | missed (stretch) | transistors: extracted channel |
+| amplitude_stretch | sweep.vpp_mv | at least 100 mV | 208.2 | tt | met (stretch) | transistors: extracted channel |
+| dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.3236 | ff_cold | missed (stretch) | transistors: extracted channel |
 
 Every binding row is met except the model's agreement with the transistors, which misses 5% at
 tt, ff_cold and ff_hot. It stays in `signoff/pending` after four recorded attempts, and the
@@ -80,20 +80,21 @@ Beyond the five corners, `signoff/crossings.toml` runs `sweep` and `channel` at 
 both process skews at 1.8 V and 27 C, each skew with the supply and temperature that hurt it, and
 the slow and fast transistor corners with passives moved the other way, at both supply ends. Its
 rows hold the specification's limits. The figures come from `signoff run signoff/crossings.toml`
-in the same CI run, on the extracted channel.
+in the same CI run, on the extracted channel. The rail dip is `vddv_dip_mv` on `channel`, which
+no row holds.
 
-| crossing | full scale (ps) | DNL (LSB) | INL (LSB) | amplitude (mVpp) | bandwidth (GHz) | low band (dB) | pulse errors | wake (ns) |
-|---|---|---|---|---|---|---|---|---|
-| sf, 1.8 V, 27 C | 195.9 | 0.21 | 0.33 | 195.5 | 3.39 | 32.8 | 0 | 35.5 |
-| fs, 1.8 V, 27 C | 186.3 | 0.22 | 0.37 | 206.2 | 3.91 | 37.0 | 0 | 35.5 |
-| sf, 1.62 V, 0 C | 246.9 | 0.22 | 0.37 | 145.9 | 2.72 | 26.4 | 0 | 35.7 |
-| fs, 1.98 V, 70 C | 166.2 | 0.27 | 0.73 | 215.2 | 4.50 | 33.5 | 0 | 35.4 |
-| ff, 1.98 V, 70 C, high passives | 189.7 | 0.40 | 1.20 | 269.9 | 4.30 | 40.8 | 0 | 35.3 |
-| ss, 1.62 V, 0 C, low passives | 234.4 | 0.19 | 0.36 | 136.1 | 2.62 | 26.2 | 0 | 35.8 |
-| ff, 1.62 V, 70 C, low passives | 165.6 | 0.17 | 0.27 | 163.4 | 3.56 | 40.8 | 0 | 35.5 |
-| ss, 1.98 V, 0 C, high passives | 202.9 | 0.30 | 0.60 | 247.7 | 3.60 | 36.8 | 0 | 35.5 |
+| crossing | full scale (ps) | DNL (LSB) | INL (LSB) | amplitude (mVpp) | bandwidth (GHz) | low band (dB) | pulse errors | wake (ns) | rail dip (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf, 1.8 V, 27 C | 194.7 | 0.21 | 0.31 | 194.8 | 3.40 | 33.0 | 0 | 35.5 | 39.3 |
+| fs, 1.8 V, 27 C | 184.8 | 0.23 | 0.40 | 195.2 | 4.06 | 34.6 | 0 | 35.5 | 36.5 |
+| sf, 1.62 V, 0 C | 246.0 | 0.23 | 0.37 | 144.3 | 2.71 | 26.4 | 0 | 35.7 | 35.4 |
+| fs, 1.98 V, 70 C | 163.9 | 0.28 | 0.77 | 177.4 | 4.91 | 30.8 | 0 | 35.4 | 38.5 |
+| ff, 1.98 V, 70 C, high passives | 188.1 | 0.41 | 1.19 | 269.4 | 4.33 | 40.9 | 0 | 35.3 | 46.1 |
+| ss, 1.62 V, 0 C, low passives | 233.6 | 0.18 | 0.37 | 135.9 | 2.66 | 25.7 | 0 | 35.9 | 32.7 |
+| ff, 1.62 V, 70 C, low passives | 164.3 | 0.17 | 0.29 | 160.9 | 3.64 | 39.1 | 0 | 35.5 | 34.6 |
+| ss, 1.98 V, 0 C, high passives | 201.3 | 0.30 | 0.58 | 247.9 | 3.61 | 37.3 | 0 | 35.5 | 42.6 |
 
-Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.20 LSB against 1.
+Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.19 LSB against 1.
 It stays in `signoff/pending` after three recorded attempts. At fast transistors with slow
 passives the delay grows faster than the ladder resistance, so the lower eight steps are shorter
 than the upper eight, and the design notes give the attempts and the analysis.
@@ -137,16 +138,19 @@ the extractions, in the same CI run as the results. The leaves' rows hold the pl
 | `signoff/ladder.toml` | 1575 | resistance DNL at DC, at most 0.5 LSB | 0.59 | 0.90 | 0.44 | missed, pending |
 | `signoff/oneshot.toml` | 223.4 | pulses missed or extra, armed and disarmed, at most 0 | 0 | 0 | 0 | met |
 | | | pulse width, 75 to 90 ps at tt | 114.1 | | | missed, pending |
-| `signoff/taps.toml` | 885.0 | mean tap spacing, 75 to 90 ps at tt | 116.4 | | | missed, pending |
-| | | spread of the four spacings, at most 10% | 14.9 | 20.4 | 8.7 | missed, pending |
-| `signoff/shaper.toml` | 2263.6 | amplitude from stand-in taps, at least 60 mVpp | 214.1 | 149.2 | 233.4 | met |
+| `signoff/taps.toml` | 885.0 | mean tap spacing, 75 to 90 ps at tt | 120.7 | | | missed, pending |
+| | | spread of the four spacings, at most 10% | 17.4 | 23.8 | 10.2 | missed, pending |
+| `signoff/shaper.toml` | 2301.3 | amplitude from the drawn tap chain, at least 60 mVpp | 215.2 | 164.4 | 234.0 | met |
 | `signoff/header.toml` | 3775.2 | rail ramp, at least 2 ns | 2.80 | 3.69 | 2.34 | met |
 | | | rail settled within 1%, at most 15 ns | 6.55 | 8.95 | 5.30 | met |
 | | | average drop under a pulsed load, at most 20 mV at tt | 3.00 | | | met |
 | | | leakage asleep, at most 160 nA at ff_hot | | | 0.093 | met |
-| `signoff/channel.toml` | 13292 | amplitude at code 8, at least 60 mVpp | 209.1 | 156.8 | 229.7 | met |
+| `signoff/channel.toml` | 13436 | amplitude at code 8, at least 60 mVpp | 208.5 | 156.4 | 228.0 | met |
 
-Every configuration is clean in DRC (Magic and KLayout) and matches in LVS. The ladder's and the
+Every configuration is clean in DRC (Magic and KLayout) and matches in LVS. The `taps` and
+`shaper` testbenches drive their cells from the drawn squarer, delay pair, ladder at code 8,
+oneshot and tap chain, and load them with the next drawn block and the port, so every cell of
+the chain is listed, drawn and extracted in those two configurations. The ladder's and the
 delay pair's rows miss for the reasons that `signoff/pending` gives. The oneshot's pulse and the
 tap spacing grew by about a quarter once drawn, together, so the pulse still matches the lobe
 spacing, and the squarer's delay is set mostly by the 100 ps trigger edge. The design notes
@@ -182,13 +186,21 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
-then prints `signoff/pending`. A whole CI run on a clean clone of commit 90fe8fc with an empty
-HOME took 13 minutes 19 seconds of wall time on 8 cores and 83.4 minutes of CPU time (4926 s of
-user and 80 s of system time, from `/usr/bin/time -v`), which is about 42 minutes on two cores. It
+then prints `signoff/pending`. Both runs below were made on clean clones with an empty HOME, on
+one machine in one session: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM,
+with the CPU time from `/usr/bin/time -v`.
+
+| commit | wall time | CPU time | user | system |
+|---|---|---|---|---|
+| 79a6ecb, before the time-step change | 14 min 13 s | 89.4 min | 5277.9 s | 88.9 s |
+| 4d3f17f | 7 min 14 s | 32.6 min | 1896.7 s | 59.1 s |
+
+The CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
+planted fault still run. On the 2.0 GHz Xeon on which the earlier run took 242 minutes of CPU
+time, the same share is about 88 minutes, or about 44 minutes on two cores. The run on 4d3f17f
 ended SIGNOFF PASS on `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and
-SIGNOFF OPEN on the other seven configurations. A second run on a clean clone of commit c941de8,
-whose drawn cells are the same shapes, took 13 minutes 22 seconds of wall time and 83.6 minutes
-of CPU time and gave the same figures and verdicts.
+SIGNOFF OPEN on the other seven configurations, and `make test` (which runs `make resistance`)
+passed 286 tests.
 
 ## Blocks
 
