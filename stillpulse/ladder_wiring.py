@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+from .model import read_figure
 from .record import RecordError, print_figures
 
 CODES = 16
@@ -66,15 +67,9 @@ def read_resistances(text, netlist):
     values = []
     for code in range(CODES):
         name = f"r_{netlist}_{code}_ohm"
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise RecordError(f"{name} printed {len(found)} times, expected once")
-        try:
-            value = float(found[0])
-        except ValueError as error:
-            raise RecordError(f"{name}: unparsed number {found[0]!r}") from error
-        if not math.isfinite(value) or value <= 0:
-            raise RecordError(f"{name} = {found[0]} is no resistance")
+        value = read_figure(text, name)
+        if value <= 0:
+            raise RecordError(f"{name} = {value} is no resistance")
         values.append(value)
     return values
 
