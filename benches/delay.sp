@@ -1,4 +1,4 @@
-stillpulse programmable delay, one trigger a code
+stillpulse programmable delay, one trigger a code, into the drawn oneshot
 
 Vsupply vdd 0 {vdd}
 
@@ -15,14 +15,10 @@ Vd3 d3 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
 Xsquarer trig squared vdd 0 squarer
 Xpair squared delayed src vdd 0 delay_pair
 Xladder src d0 d1 d2 d3 vdd 0 ladder
-Csquared squared 0 1f
-Csrc src 0 1f
-Cdelayed delayed 0 1f
 
-* oneshot input stand-in
-XMNL load delayed 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL load delayed vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cload load 0 1f
+* loaded by the drawn oneshot, armed
+Varm arm 0 {vdd}
+Xoneshot delayed arm pulse vdd 0 oneshot
 
 * the step follows the signal, a few picoseconds through each edge and long between them
 .options chgtol=1e-16 trtol=1

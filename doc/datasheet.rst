@@ -298,16 +298,20 @@ Icarus Verilog and Verilator.
 
 .. math::
 
-   t_d(\mathrm{code}) = t_0 + k\,R(\mathrm{code})
+   t_d(\mathrm{code}) = t_0 + k\,R(\mathrm{code}) - m\,\frac{M(\mathrm{code})}{R(\mathrm{code})}
 
    t_\mathrm{wake} = t_\mathrm{sync} + \mathrm{SETTLE}\,T_\mathrm{clk} + t_\mathrm{rail}
 
-The pulse's centre follows the delay pair's edge by a fixed latency with a fixed amplitude, and
+R is the ladder's resistance seen from ``src`` and M its first moment, the low-frequency slope of
+its impedance, so M/R is the ladder's input time constant. The charge that the ladder's nodes take
+from the stage while it falls is about the ``src`` level times M/R², and the current is the level
+over R, so the stage gains about M/R. The pulse's centre follows the delay pair's edge by a fixed
+latency with a fixed amplitude, and
 the channel fires only while ``arm`` is high and ``sleep`` has been low for the rail's settling
 time. Its ports are ``trig``, ``code``, ``sleep``, ``arm``, ``delayed``, ``pulse`` and
 ``pulse_vpp_mv``. Its built-in parameters are those of tt. ``+channel_params=FILE`` replaces them
-with lines of ``name value`` (``t0_ps``, ``k_ps_per_ohm``, ``r0_ohm`` to ``r15_ohm``,
-``latency_ps``, ``vpp_mv`` and ``rail_ns``). A missing, repeated, unknown or garbled name stops
+with lines of ``name value`` (``t0_ps``, ``k_ps_per_ohm``, ``m``, ``r0_ohm`` to ``r15_ohm``,
+``moment0_ohm_ps`` to ``moment15_ohm_ps``, ``latency_ps``, ``vpp_mv`` and ``rail_ns``). A missing, repeated, unknown or garbled name stops
 the simulation.
 
 The ``model`` testbench takes every parameter from block runs at the corner that it is given, on
@@ -319,12 +323,12 @@ against code, and compares them code by code.
 
    * - Parameter
      - Block run
-   * - R(code)
-     - operating points of the ladder alone, with ``src`` held where the falling edge puts it
-       (the level at which the stage crosses half supply in the pair runs at codes 0 and 15,
-       interpolated in the code)
-   * - t0, k
-     - the squarer, delay pair and a one-shot input, with the ladder held at codes 0 and 15
+   * - R(code), M(code)
+     - an AC run at 100 MHz of the ladder alone at every code, ``src`` held at 0.15 V: R is the
+       real part of its impedance and M the imaginary part over minus the angular frequency
+   * - t0, k, m
+     - the squarer, delay pair and ladder into the one-shot, with the ladder held at codes 0, 7
+       and 15, solved exactly at those three codes
    * - amplitude, latency
      - the one-shot, tap chain and shaper into the loaded port (latency from the delay pair's
        edge to the pulse's energy centre)

@@ -31,8 +31,11 @@ set ng_nomodcheck
 set ngbehavior=hsa
 """
 
-PARAMETERS = ["t0_ps", "k_ps_per_ohm"] + [f"r{code}_ohm" for code in range(CODES)] + [
-    "latency_ps", "vpp_mv", "rail_ns"]
+# codes at which the delay pair runs to fix t0, k and m
+FIT_CODES = (0, 7, 15)
+
+PARAMETERS = ["t0_ps", "k_ps_per_ohm", "m"] + [f"r{code}_ohm" for code in range(CODES)] + [
+    f"moment{code}_ohm_ps" for code in range(CODES)] + ["latency_ps", "vpp_mv", "rail_ns"]
 
 
 class SimulationError(Exception):
@@ -53,18 +56,30 @@ def read_figure(text, name):
     return value
 
 
-def fit_pair(delay_short, delay_long, resistance_short, resistance_long):
-    """t0 and k of delay = t0 + k R from the pair at two ladder resistances."""
-    if resistance_long <= resistance_short:
-        raise RecordError("the ladder does not grow from code 0 to code 15")
-    if delay_long <= delay_short:
-        raise RecordError("the pair's delay does not grow from code 0 to code 15")
-    slope = (delay_long - delay_short) / (resistance_long - resistance_short)
-    return delay_short - slope * resistance_short, slope
+def fit_delay(delays, resistances, moments):
+    """t0, k and m of delay = t0 + k R - m M/R from the pair's delays at FIT_CODES.
+
+    delays, resistances and moments are indexed by code; only FIT_CODES are read.
+    """
+    try:
+        rows = [[1.0, resistances[code], -moments[code] / resistances[code]] for code in FIT_CODES]
+        right = [delays[code] for code in FIT_CODES]
+    except (KeyError, IndexError, ZeroDivisionError) as error:
+        raise RecordError(f"no delay, resistance or moment at code {error}") from error
+    if not resistances[FIT_CODES[0]] < resistances[FIT_CODES[1]] < resistances[FIT_CODES[2]]:
+        raise RecordError("the ladder does not grow through codes 0, 7 and 15")
+    if not delays[FIT_CODES[0]] < delays[FIT_CODES[1]] < delays[FIT_CODES[2]]:
+        raise RecordError("the pair's delay does not grow through codes 0, 7 and 15")
+    matrix = np.array(rows, dtype=float)
+    if abs(np.linalg.det(matrix / np.abs(matrix).max(axis=0))) < 1e-9:
+        raise RecordError("codes 0, 7 and 15 leave t0, k and m undetermined")
+    t0, slope, charge = np.linalg.solve(matrix, np.array(right, dtype=float))
+    return float(t0), float(slope), float(charge)
 
 
-def model_delays(t0, slope, resistances):
-    return [t0 + slope * resistance for resistance in resistances]
+def model_delays(t0, slope, charge, resistances, moments):
+    return [t0 + slope * resistance - charge * moment / resistance
+            for resistance, moment in zip(resistances, moments)]
 
 
 def delay_error(model, transistor):
@@ -214,15 +229,13 @@ def simulate_model(corner, parameters_path):
 def run(environment):
     corner = Corner(environment)
 
-    # pair at codes 0 and 15, then the ladder at the src levels that the pair reached
+    # pair at three codes, then the ladder alone
     text = corner.spice("pair", project_path("model", "decks", "pair.sp"))
-    pair = {name: read_figure(text, name) for name in (
-        "pair_delay_0_ps", "pair_delay_15_ps", "src_level_0_v", "src_level_15_v")}
-    levels = [f".csparam level_0={pair['src_level_0_v']:.6g}",
-              f".csparam level_15={pair['src_level_15_v']:.6g}"]
-    text = corner.spice("ladder", project_path("model", "decks", "ladder.sp"), levels)
+    pair = {code: read_figure(text, f"pair_delay_{code}_ps") for code in FIT_CODES}
+    text = corner.spice("ladder", project_path("model", "decks", "ladder.sp"))
     resistances = read_codes(text, "r_{}_ohm")
-    t0, slope = fit_pair(pair["pair_delay_0_ps"], pair["pair_delay_15_ps"], resistances[0], resistances[-1])
+    moments = read_codes(text, "moment_{}_ohm_ps")
+    t0, slope, charge = fit_delay(pair, resistances, moments)
 
     # pulse generator and gated rail
     corner.spice("pulse", project_path("benches", "pulse.sp"))
@@ -233,8 +246,9 @@ def run(environment):
     rail = read_figure(text, "rail_ns")
 
     # the model at these parameters
-    values = {"t0_ps": t0, "k_ps_per_ohm": slope, "rail_ns": rail, **pulse}
+    values = {"t0_ps": t0, "k_ps_per_ohm": slope, "m": charge, "rail_ns": rail, **pulse}
     values.update({f"r{code}_ohm": resistance for code, resistance in enumerate(resistances)})
+    values.update({f"moment{code}_ohm_ps": moment for code, moment in enumerate(moments)})
     parameters_path = os.path.join(corner.directory, "channel_params.txt")
     with open(parameters_path, "w") as handle:
         handle.write(parameter_text(values))
@@ -246,23 +260,24 @@ def run(environment):
     error, worst = delay_error(model, transistor)
 
     with open(os.path.join(corner.directory, "delays.txt"), "w") as handle:
-        handle.write("code model_ps transistor_ps ladder_ohm\n")
+        handle.write("code model_ps transistor_ps ladder_ohm moment_ohm_ps\n")
         for code in range(CODES):
-            handle.write(f"{code} {model[code]:.3f} {transistor[code]:.3f} {resistances[code]:.2f}\n")
+            handle.write(f"{code} {model[code]:.3f} {transistor[code]:.3f} {resistances[code]:.2f} "
+                         f"{moments[code]:.1f}\n")
 
     return {
         "delay_error_pct": error,
         "error_code": worst,
         "t0_ps": t0,
         "k_ps_per_ohm": slope,
+        "m": charge,
         "vpp_mv": pulse["vpp_mv"],
         "latency_ps": pulse["latency_ps"],
         "rail_ns": rail,
         "wake_ns": wake_ns(rail),
         "model_fullscale_ps": model[-1] - model[0],
         "fullscale_ps": transistor[-1] - transistor[0],
-        "src_level_0_v": pair["src_level_0_v"],
-        "src_level_15_v": pair["src_level_15_v"],
+        "pair_delay_7_ps": pair[7],
     }
 
 

@@ -22,21 +22,63 @@ def printed(delays):
     return "\n".join(f"model_delay_{code}_ps = {value:.4f}" for code, value in enumerate(delays)) + "\n"
 
 
-def test_pair_fit_known_answer():
-    t0, slope = model.fit_pair(200.0, 350.0, 400.0, 3400.0)
-    assert slope == pytest.approx(0.05)
-    assert t0 == pytest.approx(180.0)
+def ladder(first=400.0, unit=180.0, tau_first=20.0, tau_step=6.0, tau_bend=0.25):
+    """A ladder of known resistance and input time constant M/R at every code."""
+    code = np.arange(model.CODES)
+    resistances = first + unit * code
+    moments = resistances * (tau_first + tau_step * code + tau_bend * code * code)
+    return resistances, moments
 
 
-@pytest.mark.parametrize("delays, resistances", [((350.0, 200.0), (400.0, 3400.0)),
-                                                 ((200.0, 350.0), (3400.0, 400.0))])
-def test_pair_fit_needs_both_to_grow(delays, resistances):
+def test_fit_known_answer():
+    resistances, moments = ladder()
+    delays = model.model_delays(180.0, 0.05, 0.3, resistances, moments)
+    t0, slope, charge = model.fit_delay(dict(enumerate(delays)), resistances, moments)
+    assert (t0, slope, charge) == pytest.approx((180.0, 0.05, 0.3))
+
+
+def test_fit_with_a_bent_time_constant_follows_the_bend():
+    resistances, moments = ladder()
+    moments[7] *= 1.4
+    delays = model.model_delays(180.0, 0.05, 0.3, resistances, moments)
+    t0, slope, charge = model.fit_delay({code: delays[code] for code in (0, 7, 15)}, resistances, moments)
+    assert (t0, slope, charge) == pytest.approx((180.0, 0.05, 0.3))
+    assert model.model_delays(t0, slope, charge, resistances, moments) == pytest.approx(delays)
+
+
+def test_model_delays_known_answer():
+    assert model.model_delays(180.0, 0.05, 0.5, [400.0, 1000.0], [8000.0, 50000.0]) == pytest.approx(
+        [200.0 - 10.0, 230.0 - 25.0])
+
+
+@pytest.mark.parametrize("swap", [(0, 15), (0, 7), (7, 15)])
+def test_fit_needs_the_ladder_and_the_delay_to_grow(swap):
+    resistances, moments = ladder()
+    delays = dict(enumerate(model.model_delays(180.0, 0.05, 0.3, resistances, moments)))
+    low, high = swap
+    shuffled = dict(delays)
+    shuffled[low], shuffled[high] = delays[high], delays[low]
     with pytest.raises(RecordError):
-        model.fit_pair(*delays, *resistances)
+        model.fit_delay(shuffled, resistances, moments)
+    flipped = resistances.copy()
+    flipped[low], flipped[high] = resistances[high], resistances[low]
+    with pytest.raises(RecordError):
+        model.fit_delay(delays, flipped, moments)
 
 
-def test_model_delays_follow_the_ladder():
-    assert model.model_delays(180.0, 0.05, [400.0, 1000.0]) == pytest.approx([200.0, 230.0])
+def test_fit_without_a_code_fails():
+    resistances, moments = ladder()
+    delays = model.model_delays(180.0, 0.05, 0.3, resistances, moments)
+    with pytest.raises(RecordError):
+        model.fit_delay({0: delays[0], 15: delays[15]}, resistances, moments)
+
+
+def test_fit_with_a_time_constant_that_follows_the_resistance_fails():
+    resistances, _ = ladder()
+    moments = resistances * resistances * 0.02
+    delays = dict(enumerate(180.0 + 0.05 * resistances))
+    with pytest.raises(RecordError):
+        model.fit_delay(delays, resistances, moments)
 
 
 def test_error_known_answer():
@@ -138,16 +180,19 @@ def test_wake_is_two_clocks_and_the_rail():
     assert model.wake_ns(5.9) == pytest.approx(25.9)
 
 
-def parameters(t0=220.0, slope=0.06):
-    values = {"t0_ps": t0, "k_ps_per_ohm": slope, "latency_ps": 440.0, "vpp_mv": 235.0, "rail_ns": 6.0}
-    values.update({f"r{code}_ohm": 360.0 + 180.0 * code for code in range(model.CODES)})
+def parameters(t0=220.0, slope=0.06, charge=0.25):
+    values = {"t0_ps": t0, "k_ps_per_ohm": slope, "m": charge, "latency_ps": 440.0, "vpp_mv": 235.0,
+              "rail_ns": 6.0}
+    resistances, moments = ladder(360.0, 180.0, 20.0, 6.0, 0.0)
+    values.update({f"r{code}_ohm": value for code, value in enumerate(resistances)})
+    values.update({f"moment{code}_ohm_ps": value for code, value in enumerate(moments)})
     return values
 
 
 def test_parameter_file_lists_every_parameter_once():
     lines = model.parameter_text(parameters()).splitlines()
     assert [line.split()[0] for line in lines] == model.PARAMETERS
-    assert len(lines) == 21
+    assert len(lines) == 38
 
 
 def test_parameter_file_without_a_value_fails():
@@ -173,17 +218,20 @@ def run_model(build, path):
 
 def test_model_delay_from_its_parameters(icarus_sweep, tmp_path):
     path = tmp_path / "channel_params.txt"
-    path.write_text(model.parameter_text(parameters(t0=220.0, slope=0.06)))
+    path.write_text(model.parameter_text(parameters(t0=220.0, slope=0.06, charge=0.25)))
     result = run_model(icarus_sweep, path)
     assert result.returncode == 0
     delays = model.compare_simulators({"icarus": result.stdout})
-    assert delays == pytest.approx(220.0 + 0.06 * (360.0 + 180.0 * np.arange(16)), abs=0.01)
+    code = np.arange(16)
+    assert delays == pytest.approx(220.0 + 0.06 * (360.0 + 180.0 * code) - 0.25 * (20.0 + 6.0 * code), abs=0.01)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("channel_params_without_rail.txt", "20 parameters"),
+    ("channel_params_without_rail.txt", "37 parameters"),
+    ("channel_params_without_m.txt", "37 parameters"),
     ("channel_params_repeated.txt", "r7_ohm given twice"),
     ("channel_params_short_name.txt", "unknown parameter r5 "),
+    ("channel_params_short_moment_name.txt", "unknown parameter moment9_ohm "),
     ("empty.txt", "unparsed line"),
 ])
 def test_model_stops_on_a_broken_parameter_file(icarus_sweep, case, message):
