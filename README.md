@@ -290,8 +290,8 @@ charge over many edges.
 
 The `model` testbench runs at each corner. It takes the model's parameters from block runs on the
 same netlists as the rows, writes them into its run folder, runs the model in Icarus and
-Verilator, runs the transistors' delay against code (squarer, delay pair and ladder into a
-one-shot input), and prints `delay_error_pct`, the largest difference over the 16 codes in
+Verilator, runs the transistors' delay against code (squarer, delay pair and ladder into the
+drawn one-shot), and prints `delay_error_pct`, the largest difference over the 16 codes in
 percent of the transistors' full scale. The datasheet describes each block run.
 
 The `seq` testbench builds everything from source in its run folder. It runs the sequencer's
