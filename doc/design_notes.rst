@@ -265,6 +265,21 @@ Model delay off the transistors below code 8
    the full scale to 54 ps at ff_cold, and the units are already at the shortest drawable
    length. The row stays pending with its figures.
 
+The ladder's input time constant in the model
+   One resistance per code cannot carry the charge that the ladder's node and bridge
+   capacitances take from the stage while it falls. That charge is about the ``src`` level times
+   the ladder's first moment M over R squared, and the current is the level over R, so the stage
+   gains about M/R. The model is now ``t0 + k R - m M/R``. An AC run of the ladder alone at
+   100 MHz with ``src`` at 0.15 V gives R and M at every code, and the delay pair into the drawn
+   oneshot, with the ladder held at codes 0, 7 and 15, fixes t0, k and m exactly at those codes.
+   On ``model`` (commit 42177d3, extracted leaves) the worst difference is 2.47% of full scale at
+   tt, 2.02% at ss_cold, 2.12% at ss_hot, 2.16% at ff_cold and 1.97% at ff_hot. M/R runs from
+   18 ps at code 0 to 97.5 ps at code 7 and 120.6 ps at code 15 at tt, while m moves from
+   0.077 at ss_cold to 0.379 at ff_cold, so the bend in M/R weighs four times as much at the
+   fast corners. The delay testbench was loaded by a one-shot stand-in and carried 1 fF typed on
+   ``squared`` and ``src``. Its code-0 delay then lay 1.7 ps from the pair's, which cost 0.6% of
+   full scale, so both now take the drawn oneshot and nothing typed in.
+
 Sequencer and gated rail
 ------------------------
 

@@ -383,9 +383,11 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
        5.09% at tt, worst at code 7, against 5%, because its delay is linear in one resistance
        per code while the stage also loses the charge that the ladder's capacitances take as it
        falls, about the ladder's input time constant.
-     - Open. A model that carries the ladder's input time constant, with every parameter from
-       block runs at the same corner.
-     - ``model_agreement`` on ``model``, which stays pending.
+     - The model is ``t0 + k R - m M/R``, with R and the first moment M of the ladder alone from
+       an AC run at 100 MHz with ``src`` at 0.15 V, and t0, k and m solved from the delay pair's
+       runs at codes 0, 7 and 15, all at the corner being judged. It meets the transistors within
+       1.97 to 2.47% of full scale over the five corners.
+     - ``model_agreement`` on ``model`` at every corner (runs on commit 42177d3, extracted leaves).
    * - R19
      - minor
      - On a fresh clone ``make typical`` stopped at once, because the target built the sequencer
