@@ -2,13 +2,13 @@
 .subckt delay_pair in out src vdd vss
 
 * degenerated first stage
-XMN1 stage in src vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58 $ source is the shared middle diffusion to keep src small
+XMN1 stage in src vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ twice the current of the halved ladder, source in the shared middle diffusion
 XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores stage on the falling trigger, not timed
 
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=3.9 L=0.5 nf=4 ad=0.5655 as=0.8483 pd=5.06 ps=7.59 $ about 16 ff of gate, centres the full scale between ss_cold and ff_hot on the drawn channel
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=16.2 L=0.5 nf=8 ad=2.349 as=2.936 pd=18.52 ps=23.15 $ about 67 ff of gate against the halved ladder, centres the full scale on the drawn channel
 
 * output stage
 * Both devices are wide because a slow out edge at the long codes meets the oneshot's threshold
