@@ -42,13 +42,13 @@ XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=5.06 L=5.06 $ about 55 ff, group 8
 XCB2 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 $ about 10 ff, group 4
 
 * bit inverters
-XMP0 bypass0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gate at vdd against its channel kick
-XMN0 bypass0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
-XMP1 bypass1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gate at vdd against its channel kick
-XMN1 bypass1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
-XMP2 bypass2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gate at vdd against its channel kick
-XMN2 bypass2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
-XMP3 bypass3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gate at vdd against its channel kick
-XMN3 bypass3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
+XMP0 bypass0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate at vdd against its channel kick
+XMN0 bypass0 d0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the doubled switch off in the 1.5 ns the sweep leaves before a trigger
+XMP1 bypass1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate at vdd against its channel kick
+XMN1 bypass1 d1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the doubled switch off in the 1.5 ns the sweep leaves before a trigger
+XMP2 bypass2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate at vdd against its channel kick
+XMN2 bypass2 d2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the doubled switch off in the 1.5 ns the sweep leaves before a trigger
+XMP3 bypass3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate at vdd against its channel kick
+XMN3 bypass3 d3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the doubled switch off in the 1.5 ns the sweep leaves before a trigger
 
 .ends ladder

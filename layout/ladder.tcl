@@ -16,8 +16,8 @@ set switch_w(1) 32.0
 set switch_nf(1) 8
 set switch_w(0) 64.0
 set switch_nf(0) 16
-set inverter_n_w 0.42
-set inverter_p_w 1.0
+set inverter_n_w 0.84
+set inverter_p_w 2.0
 set bridge_side(3) 5.06
 set bridge_side(2) 2.05
 
