@@ -8,7 +8,7 @@ XMP1 stage in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * stage load
 * A gate load is used rather than a mim capacitor because its value moves against the transistor
 * corners, which narrows the full-scale spread from about 2.5 to 1.7 between ss_cold and ff_hot.
-XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=16.2 L=0.5 nf=8 ad=2.349 as=2.936 pd=18.52 ps=23.15 $ about 67 ff of gate against the halved ladder, centres the full scale on the drawn channel
+XMC vss stage vss vss sky130_fd_pr__nfet_01v8 W=17.2 L=0.5 nf=8 ad=2.494 as=3.1175 pd=19.52 ps=24.4 $ about 71 ff of gate against the halved ladder, centres the full scale on the drawn channel
 
 * output stage
 * Both devices are wide because a slow out edge at the long codes meets the oneshot's threshold

@@ -38,8 +38,8 @@ XMS0 tap1 bypass0 vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=1
 * takes a like charge while the group is inserted and none while it is shorted. The areas were
 * set on the extracted ladder against the delay's linearity at the locked corners and the
 * mixed passive crossings. Groups 2 and 1 need none.
-XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=5.06 L=5.06 $ about 55 ff, group 8
-XCB2 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 $ about 10 ff, group 4
+XCB3 src tap3 sky130_fd_pr__cap_mim_m3_1 W=5.18 L=5.18 $ about 58 ff, group 8
+XCB2 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 $ about 20 ff, group 4
 
 * bit inverters
 XMP0 bypass0 d0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate at vdd against its channel kick

@@ -10,7 +10,7 @@ set mn1_w 4.0
 set mn1_nf 2
 set mp1_w 1.0
 set mp1_nf 1
-set load_w 16.2
+set load_w 17.2
 set load_l 0.5
 set load_nf 8
 set mn2_w 15.0

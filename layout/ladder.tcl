@@ -18,8 +18,8 @@ set switch_w(0) 64.0
 set switch_nf(0) 16
 set inverter_n_w 0.84
 set inverter_p_w 2.0
-set bridge_side(3) 5.06
-set bridge_side(2) 2.05
+set bridge_side(3) 5.18
+set bridge_side(2) 3.0
 
 # slot ends from left to right; dummies at both ends and the units in series order from src,
 # each joined to its neighbour at alternate ends
