@@ -70,7 +70,7 @@ Figures from the CI run of .ci/run on commit 4d3f17f, on a clean clone with an e
 Every binding row is met except the model's agreement with the transistors, which misses 5% at
 tt, ff_cold and ff_hot. It stays in `signoff/pending` after four recorded attempts, and the
 design notes give the analysis. All four planted faults are caught: the ladder's group 4 built
-from three units (by `dnl`), the delay pair's stage load at its narrowest fingers (by `fullscale`), and
+from three units (by `dnl`), the delay pair's stage load at minimum length (by `fullscale`), and
 `arm` decoded from the sequencer's next state (by `seq_bench`) in `signoff/stillpulse.toml`, and
 the bit-1 switch on the wrong tap (by LVS) in `signoff/ladder.toml`.
 
