@@ -6,16 +6,16 @@ set device_dir $out_dir/devices
 
 # sizes in um, totals over fingers as in the schematic
 set length 0.15
-set mn1_w 8.0
+set mn1_w 2.0
 set mn1_nf 2
 set mp1_w 1.0
 set mp1_nf 1
-set load_w 4.0
+set load_w 3.9
 set load_l 0.5
 set load_nf 4
-set mn2_w 32.0
+set mn2_w 15.0
 set mn2_nf 3
-set mp2_w 2.0
+set mp2_w 10.0
 set mp2_nf 2
 
 # routing pitches

@@ -5,29 +5,28 @@ set out_dir build/layout
 set device_dir $out_dir/devices
 
 # sizes in um, totals over fingers as in the schematic
-set unit_w 5.73
+set unit_w 2.85
 set unit_l 0.51
 set length 0.15
-set switch_w(3) 8.0
+set switch_w(3) 4.0
 set switch_nf(3) 2
-set switch_w(2) 16.0
+set switch_w(2) 8.0
 set switch_nf(2) 4
-set switch_w(1) 32.0
+set switch_w(1) 16.0
 set switch_nf(1) 8
-set switch_w(0) 64.0
+set switch_w(0) 32.0
 set switch_nf(0) 16
-set inverter_n_w 0.84
-set inverter_p_w 2.0
-set bridge_side(3) 5.18
-set bridge_side(2) 3.0
+set inverter_n_w 0.42
+set inverter_p_w 1.0
+set bridge_side(3) 4.25
+set bridge_side(2) 3.3
+set bridge_side(1) 2.1
+set bridge_side(0) 1.5
 
-# slot ends from left to right; dummies at both ends and the units in series order from src,
-# each joined to its neighbour at alternate ends
-# The interleaved common-centroid order put a metal2 track of up to half the row on every
-# node, and group 8's nodes sit on src at codes 0 to 7. Only the mismatch run judges matching,
-# and it does not model a gradient along the row.
-set top_net {vss unit3_1 unit3_1 unit3_3 unit3_3 unit3_5 unit3_5 unit3_7 unit3_7 unit2_1 unit2_1 unit2_3 unit2_3 unit1_1 unit1_1 vss vss}
-set bottom_net {vss src unit3_2 unit3_2 unit3_4 unit3_4 unit3_6 unit3_6 tap3 tap3 unit2_2 unit2_2 tap2 tap2 tap1 tap1 vss}
+# slot ends from left to right; dummies at both ends, group 8 on the odd slots from src,
+# group 4 on slots 14 10 6 2, group 2 on 4 and 12, group 1 on 8
+set top_net {vss unit3_1 unit2_3 unit3_1 unit1_1 unit3_3 unit2_3 unit3_3 vss unit3_5 unit2_1 unit3_5 unit1_1 unit3_7 unit2_1 unit3_7 vss}
+set bottom_net {vss src tap2 unit3_2 tap2 unit3_2 unit2_2 unit3_4 tap1 unit3_4 unit2_2 unit3_6 tap1 unit3_6 tap3 tap3 vss}
 
 # tracks counted outward from the resistor row
 set top_track {unit3 0 unit2 1 unit1 2 vss 3}
@@ -48,12 +47,15 @@ set switch_outer(0) vss
 array set middle_cuts {2 2 1 5 0 3}
 array set outer_cuts {2 2 1 3}
 
-# each group bridge by bit: the nets on its top plate and on its bottom plate; groups 2 and 1
-# have none
+# each group bridge by bit: the nets on its top plate and on its bottom plate
 set bridge_top(3) src
 set bridge_bottom(3) tap3
 set bridge_top(2) tap3
 set bridge_bottom(2) tap2
+set bridge_top(1) tap2
+set bridge_bottom(1) tap1
+set bridge_top(0) tap1
+set bridge_bottom(0) vss
 
 # Tracks stay 0.3 um wide on metal2 alone. Wider or doubled tracks add capacitance on tap3 and
 # on group 8's nodes, which sit on src at codes 0 to 7 and lengthen the 7 to 8 delay step.
@@ -247,7 +249,7 @@ lassign [lindex $bottom_pads 1] px1 py1 px2 py2
 set src_y [expr {($py1 + $py2) / 2.0}]
 set bridge_x [expr {$src_x + 1.5}]
 set bridge_y [expr {$ry1 + 0.45}]
-foreach bit [lsort -decreasing [array names bridge_side]] {
+for {set bit 3} {$bit >= 0} {incr bit -1} {
     set side $bridge_side($bit)
     set c [device bridge$bit sky130_fd_pr__cap_mim_m3_1 $bridge_x $bridge_y "" w $side l $side wmin 1.0 lmin 1.0]
     lassign [extent [dict get $c metal3]] bx1 by1 bx2 by2
@@ -362,9 +364,7 @@ vwire m3 $vss_column $vss_y [top_y vss] 0.5
 stack $vss_column $vss_y
 
 # group 1's vss end down to the bit 0 switch's vss bar on metal4
-for {set i 0} {$i < $slots} {incr i} {
-    if {[lindex $bottom_net $i] eq "tap1" && [lindex $top_net $i] eq "vss"} { set group1_x [pad_x [lindex $top_pads $i]] }
-}
+set group1_x [pad_x [lindex $top_pads [lsearch $bottom_net tap1]]]
 set strap_x [expr {$group1_x + 1.7}]
 stack_row $group1_x [top_y vss] $link_cuts
 stack_row $strap_x [top_y vss] 3
