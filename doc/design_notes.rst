@@ -337,12 +337,12 @@ Slow view at the hot end
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest testbench once at the eight crossings, with the
-ladder and the delay pair extracted and every other block from its schematic. The table gives
-the main figure of each: full scale and DNL on ``delay`` (squarer, delay pair and ladder into a
-one-shot stand-in, measured at the output's threshold crossing, so its figures differ from
-``sweep``'s cross-correlation), the resistance DNL at DC on ``ladder``, the pulse on ``pulse``, and
-the asleep supply current on ``standby``.
+``make crossings`` ran each block's shortest testbench once at the eleven crossings (commit
+e8c8382, every leaf from its extraction). The table gives the main figure of each: full scale and
+DNL on ``delay`` (squarer, delay pair and ladder into the drawn oneshot, measured at the output's
+half-supply crossing, so its figures differ from ``sweep``'s cross-correlation), the resistance DNL
+at DC on ``ladder``, the pulse on ``pulse``, and the asleep supply current on ``standby``. The last
+three crossings move the resistors and capacitors apart.
 
 .. list-table::
    :header-rows: 1
@@ -356,74 +356,100 @@ the asleep supply current on ``standby``.
      - pulse low band (dB)
      - standby (nA)
    * - sf
-     - 182.3
+     - 180.1
      - 0.26
      - 0.52
-     - 226.6
-     - 4.38
-     - 46.2
-     - 0.039
+     - 201.8
+     - 3.49
+     - 34.9
+     - 0.064
    * - fs
-     - 173.2
+     - 169.7
      - 0.26
      - 0.69
-     - 229.6
-     - 4.80
-     - 34.3
-     - 0.017
+     - 204.6
+     - 4.14
+     - 33.0
+     - 0.063
    * - sf_low_cold
-     - 222.3
+     - 221.0
      - 0.20
      - 0.68
-     - 176.2
-     - 3.59
-     - 36.2
-     - 0.031
+     - 151.4
+     - 2.80
+     - 27.6
+     - 0.104
    * - fs_high_hot
-     - 159.1
-     - 0.28
+     - 155.1
+     - 0.29
      - 0.54
-     - 238.6
-     - 5.49
+     - 196.9
+     - 4.94
      - 30.3
-     - 0.070
+     - 0.100
    * - ff_high_hot_slow_passives
-     - 181.6
-     - 0.42
+     - 177.2
+     - 0.43
      - 0.36
-     - 297.8
-     - 5.41
-     - 38.4
-     - 0.073
+     - 277.1
+     - 4.42
+     - 38.8
+     - 0.128
    * - ss_low_cold_fast_passives
-     - 213.7
+     - 211.3
      - 0.18
      - 1.08
-     - 161.6
-     - 3.33
-     - 46.0
-     - 0.021
+     - 141.7
+     - 2.73
+     - 27.4
+     - 0.068
    * - ff_low_hot_fast_passives
-     - 153.7
-     - 0.20
+     - 150.7
+     - 0.21
      - 0.76
-     - 182.7
-     - 4.44
-     - 36.9
-     - 0.054
+     - 166.8
+     - 3.72
+     - 36.8
+     - 0.074
    * - ss_high_cold_slow_passives
-     - 189.6
+     - 186.2
      - 0.35
      - 0.47
-     - 279.2
-     - 4.57
-     - 58.4
-     - 0.022
+     - 255.4
+     - 3.70
+     - 40.8
+     - 0.427
+   * - ff_high_hot_low_res_high_cap
+     - 134.9
+     - 0.36
+     - 0.44
+     - 276.4
+     - 4.43
+     - 39.2
+     - 0.121
+   * - ss_low_cold_high_res_low_cap
+     - 273.1
+     - 0.18
+     - 0.90
+     - 142.5
+     - 2.71
+     - 27.7
+     - 0.068
+   * - ff_high_cold_low_res_high_cap
+     - 141.6
+     - 0.37
+     - 0.40
+     - 278.4
+     - 4.46
+     - 46.9
+     - 0.067
 
-Every figure meets its specification limit where one applies, except the ladder's resistance
-steps at DC, which miss 0.5 LSB at six crossings (up to 1.08 LSB at ss_low_cold_fast_passives),
-as they do at tt and ss_cold. That is the balance described under the programmable delay, not a
-miss of the delay itself. The whole channel at the crossings is judged by
+The pulse, its band and standby meet their limits at every crossing. The ladder's resistance steps
+at DC miss 0.5 LSB at eight crossings (up to 1.08 LSB at ss_low_cold_fast_passives), as they do at
+tt and ss_cold, which is the balance described under the programmable delay. On ``delay`` the full
+scale falls to 134.9 ps at ff_high_hot_low_res_high_cap and 141.6 ps at
+ff_high_cold_low_res_high_cap, where the high MIM bridges draw more charge through ``src``. The
+whole channel at the crossings is judged on ``sweep`` and ``channel`` by
 ``signoff/crossings.toml`` in CI.
 
 Drawn leaves and channel
