@@ -338,7 +338,7 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest testbench once at the eleven crossings (commit
-e8c8382, every leaf from its extraction). The table gives the main figure of each: full scale and
+8c667d5, every leaf from its extraction). The table gives the main figure of each: full scale and
 DNL on ``delay`` (squarer, delay pair and ladder into the drawn oneshot, measured at the output's
 half-supply crossing, so its figures differ from ``sweep``'s cross-correlation), the resistance DNL
 at DC on ``ladder``, the pulse on ``pulse``, and the asleep supply current on ``standby``. The last
