@@ -788,6 +788,55 @@ Testbench time step and CPU time
    3.8 ps. ``standby`` keeps its forced 20 ps step, because at 100 ps its current read 0.176 nA
    against 0.113 nA, and its one run is small.
 
+The delay at the mixed passive corners
+--------------------------------------
+
+Between a locked corner and its mixed passive crossing only the capacitor corner moves, and on
+``sweep`` (extracted channel, main at 74569d4) the full scale moves with it, from 151.8 to
+143.2 ps at ff, 1.98 V, 70 C and from 290.3 to 301.5 ps at ss, 1.62 V, 0 C. INL reaches 1.06 LSB
+at ff_high_cold_low_res_high_cap. The cause is the MIM group bridges, which draw more charge
+through ``src`` at high capacitance. The full-scale spread is the product of three ratios, each
+between ss_cold and ff_hot. The resistor corner with temperature gives about 1.27. The pair's
+delay per ohm gives about 1.25 (0.093 against 0.075 ps/ohm on ``model``), because the stage falls
+from vdd to the output's switching point at a current of about (vdd - vth)/R. The charge that the
+ladder's nodes take, weighted by m, gives 1.2 to 1.3, because m is 0.08 at ss_cold and 0.38 at
+ff_cold. For a unit of a given kind the node charge against the stage load goes as one over the
+full scale, so the third ratio cannot be narrowed by sizing alone. Three structures were tried,
+each drawn and run on the extracted channel, and none was adopted.
+
+#. Two spare poly units switched onto ``src`` by a small nfet from ``d3`` while group 8 is
+   inserted, and group 8's bridge cut to 3.5 um. The worst INL fell from 1.19 to 0.86 LSB and DNL
+   stayed under 0.38 LSB at every corner and crossing run, but the full scale fell 20 to 27 ps
+   everywhere, to 123.2 ps at ff_high_hot_low_res_high_cap and 275.0 ps at
+   ss_low_cold_high_res_low_cap (ratio 2.23). The dummy straightens M/R by raising the upper
+   codes, and a near-constant loss widens the ratio. INL at ss rose from 0.40 to 0.86 LSB.
+#. Units widened to 5.73 um (about 89 ohm) in series order, switches, first nfet and bit
+   inverters doubled, about 71 fF of stage load, bridges on groups 8 and 4 only (58 and 20 fF).
+   M/R at tt rose 73 ps from code 0 to 15 against 103 ps, and the worst INL and DNL were 0.82
+   and 0.32 LSB at every corner and crossing. The full scale spanned 146.1 to 305.0 ps (ratio
+   2.09). At twice the width the charge on each node nearly doubled too, because the poly,
+   the switch junctions and the wiring on tap3 scale with the unit.
+#. The second ladder with the pair's output switching point moved near the nfet threshold (a
+   32 um nfet against a 2 um pfet, a first nfet of 8 um, the stage load at 4 um), so that the
+   stage's swing to the switching point follows its current. On ``sweep`` the full scale was
+   151.7 to 295.3 ps over the five corners and eleven crossings (ratio 1.95), DNL at most 0.28 LSB
+   and INL at most 0.70 LSB, and ``model`` met the transistors within 2.1 to 2.8%. It was not
+   adopted after a review (Design review, "Review of the widened ladder and the threshold
+   pair"): ``make resistance`` put the drawn wiring at
+   4.46% of the full scale and 0.29 LSB on a step (2.98% and 0.10 LSB on the landed ladder), so
+   the full scale at ss would pass 300 ps with it. The series order gives up the row's
+   cancellation of gradients, and the weak pfet's edge into the oneshot (165 to 327 ps from 20 to
+   80%) lost the pulse in the tap chain at fs_high_hot on ``pulse``. Two inverters after the
+   threshold stage restored that pulse (201.6 mVpp, a netlist experiment on the extracted pair)
+   but widened the ratio on ``delay`` from 1.90 to 1.98. The same output stage on the landed
+   ladder gave a ratio of 1.90 at twice the full scale and 2.00 once the stage load was cut
+   toward the window.
+
+The landed ladder and pair stay, and the full scale at the mixed passive crossings and the INL at
+three ff crossings remain pending with the figures above. The way forward that the runs point
+to is the third structure with lower wiring resistance in a common-centroid row and a sharp
+output edge that adds no code-dependent delay.
+
 Open points
 -----------
 

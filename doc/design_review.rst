@@ -366,8 +366,9 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
      - Open. The charge drawn through ``src`` must be small against the stage load, or the
        elements that cancel each other must be of one kind, so that the full scale follows one
        product of a resistor and a capacitor.
-     - Not covered yet. ``fullscale`` on ``sweep`` at the mixed passive corners, to be added to
-       ``signoff/crossings.toml``.
+     - ``fullscale`` on ``sweep`` at the three mixed passive crossings in
+       ``signoff/crossings.toml``, pending as ``crossings:spec:fullscale``. Three structures were
+       tried (design notes, "The delay at the mixed passive corners"). Open.
    * - R17
      - serious
      - INL 1.08 LSB at ff, 1.98 V, 0 C with low resistors and high capacitors, with steps
@@ -375,8 +376,8 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
        by steepening every step above it, by a ratio of MIM to gate capacitance, two elements
        that follow different corners.
      - Open. Steps that rest on no balance between unlike elements.
-     - Not covered yet. ``inl`` on ``sweep`` at every corner, crossing and mixed passive corner,
-       on the extracted channel.
+     - ``inl`` on ``sweep`` at every corner and crossing, the mixed passive ones included, on the
+       extracted channel, pending as ``crossings:spec:inl``. Open.
    * - R18
      - serious
      - The model misses the transistors by 7.56% of full scale at ff_cold, 7.02% at ff_hot and
@@ -480,3 +481,85 @@ partly open, as the fixes say.
        band's margin falls about 1.5 dB for each 10 ps of tap spacing.
      - Not a row of the specification. Left for later work on the pulse's centre frequency.
      - Design notes.
+
+Review of the widened ladder and the threshold pair
+---------------------------------------------------
+
+A ladder of 5.73 um units in series order with bridges on groups 8 and 4 only, and a delay pair
+whose output stage (a 32 um nfet against a 2 um pfet) switches near the nfet threshold, were read
+by one reviewer who had only the specification, the plan and the two changed cells and their
+layout scripts. The reviewer ran ``sweep`` at tt, ss_cold, ff_hot and four crossings, a four-sample
+mismatch run at tt, ``delay`` with the inner nodes probed at tt and ss_cold, ``standby`` at
+ff_hot, and the ladder's wiring testbench. DRC, LVS, ``channel``, ``model`` and the thirty-sample
+mismatch run were not part of the review. Every delay row was met in those runs, with the full
+scale 151.7 to 295.3 ps. The change was not adopted because of D1, D4 and D7, and the landed
+ladder and pair stay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The drawn wiring added 4.5% to the resistance full scale at tt (3.9% at ss_cold) and moved
+       steps by up to 0.29 LSB, because halving the unit doubled the tracks' share. Scaled onto
+       the delay, ss_low_cold_high_res_low_cap would lie near 307 ps.
+     - Not adopted. The landed ladder reads 2.98% and 0.10 LSB and stays pending as
+       ``resistance:ladder``.
+     - ``make resistance``
+   * - D2
+     - serious
+     - The 7 to 8 step still rests on the lifted group-8 switch against the MIM bridges (DC step
+       -0.55 LSB at tt, -0.82 at ss_cold).
+     - Open, as R17. Transmission-gate switches or a unary group 8 are left for later work.
+     - ``r_dnl`` on ``ladder``, ``inl`` on ``sweep``
+   * - D3
+     - medium
+     - Full-scale margins of 1.1% and 1.6% at the mixed passive crossings before wiring and
+       mismatch.
+     - Not adopted (D1).
+     - ``fullscale`` on ``sweep`` in ``signoff/crossings.toml``
+   * - D4
+     - medium
+     - The weak output pfet gave ``delayed`` a 20 to 80% rise of 165 to 236 ps at tt and up to
+       327 ps at ss_cold, growing with the code. ``pulse`` lost tap e at fs_high_hot.
+     - Not adopted. Two inverters after the threshold stage restored the pulse in a netlist
+       experiment but widened the full-scale ratio on ``delay`` from 1.90 to 1.98.
+     - ``pulse`` at every crossing (``make crossings``)
+   * - D5
+     - medium
+     - The pair's own delay at code 0 was 344 ps at tt, against the plan's 60 ps.
+     - Not adopted.
+     - ``delay``
+   * - D6
+     - medium
+     - The capacitance on ``src`` grew with the first nfet and the bit-3 switch.
+     - Not adopted.
+     - Design notes, open points
+   * - D7
+     - medium
+     - The series order gives up the plan's common-centroid row. A linear gradient of 1% per
+       100 um moves the 7 to 8 step by about 0.035 LSB.
+     - Not adopted.
+     - Layout review
+   * - D8
+     - minor
+     - The unit's comment said its poly outweighed the heads and tracks, while the head is about
+       59 ohm of 101.
+     - Not adopted.
+     - Netlist review
+   * - D9
+     - minor
+     - The bit inverters were sized to the testbench's 1.5 ns from a code change to a trigger.
+     - Not adopted.
+     - ``sweep``
+   * - D10
+     - minor
+     - Comments described tuned sizes as structure.
+     - Not adopted.
+     - Netlist review
