@@ -159,9 +159,8 @@ from ``make picture``.
 
 .. include:: figures.rst
 
-One binding row is missed: the model's agreement with the transistors (8.12% of full scale at
-ff_cold against 5%), described under Model below. The stretch row on DNL is missed by 0.020 LSB
-at ff_cold, and the stretch row on amplitude is met. The mismatch rows take 30 fixed seeds at tt.
+Every binding row is met. The stretch row on DNL is missed by 0.074 LSB at ff_cold and by
+0.058 LSB at ff_hot, and the stretch row on amplitude is met. The mismatch rows take 30 fixed seeds at tt.
 The sequencer's rows come from its testbench (no corners) and from the flow, whose slacks are the
 worst over the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C and 100 C, with a
 5% derate.
@@ -238,16 +237,19 @@ The figures at each corner, from the same run:
      -
      - 0.113
    * - model less transistors, worst code (% of full scale)
-     - 5.25
-     - 1.80
-     - 2.65
-     - 7.82
-     - 7.27
+     - 2.47
+     - 2.02
+     - 2.12
+     - 2.16
+     - 1.97
 
-Beyond the five corners the channel was run at eight crossings of process skew, supply,
-temperature and passives (``signoff/crossings.toml``, same CI run, extracted channel). Every row
-holds there except INL at ff, 1.98 V, 70 C with high passives (1.20 LSB), which the design notes
-record with three attempts.
+Beyond the five corners the channel was run at eleven crossings of process skew, supply,
+temperature and passives, three of them with resistors and capacitors moved apart
+(``signoff/crossings.toml``, same CI run, extracted channel). Every row holds there except INL at
+ff, 1.98 V, 70 C with high passives (1.19 LSB) and at ff, 1.98 V, 0 C with low resistors and high
+capacitors (1.06 LSB), and the full scale at ff, 1.98 V, 70 C with low resistors and high
+capacitors (143.2 ps) and at ss, 1.62 V, 0 C with high resistors and low capacitors (301.5 ps).
+The design notes record the structures tried.
 
 Stability and start-up
 ----------------------
@@ -273,7 +275,7 @@ corners than either would alone.
    :width: 90%
 
    Delay against code at the five corners, from the ``model`` testbench: transistors (points,
-   squarer, delay pair and ladder into a one-shot input) and the model at that corner's
+   squarer, delay pair and ladder into the drawn oneshot) and the model at that corner's
    parameters (lines), and their difference in percent of the transistors' full scale.
 
 Pulse
@@ -348,66 +350,89 @@ transistors, from the ``model`` testbench in the same CI run:
      - ff_cold
      - ff_hot
    * - t0 (ps)
-     - 234.6
-     - 329.3
-     - 331.1
-     - 175.0
-     - 181.8
+     - 231.8
+     - 321.0
+     - 324.6
+     - 173.7
+     - 180.7
    * - k (ps/kohm)
-     - 63.45
-     - 86.09
-     - 71.95
-     - 63.92
-     - 61.44
+     - 74.35
+     - 93.13
+     - 80.11
+     - 78.68
+     - 74.74
+   * - m
+     - 0.229
+     - 0.077
+     - 0.117
+     - 0.379
+     - 0.339
    * - R(0) (ohm)
-     - 358.5
-     - 411.2
-     - 495.3
-     - 275.1
-     - 332.1
+     - 376.6
+     - 454.0
+     - 536.6
+     - 282.7
+     - 338.1
    * - R(15) (ohm)
-     - 3020
-     - 3383
-     - 3437
-     - 2609
-     - 2649
+     - 3002
+     - 3354
+     - 3407
+     - 2599
+     - 2639
+   * - M/R at code 0 (ps)
+     - 18.0
+     - 24.1
+     - 28.0
+     - 12.4
+     - 14.7
+   * - M/R at code 7 (ps)
+     - 97.5
+     - 116.3
+     - 118.5
+     - 78.8
+     - 80.2
+   * - M/R at code 15 (ps)
+     - 120.6
+     - 146.3
+     - 149.1
+     - 95.7
+     - 97.5
    * - amplitude (mVpp)
-     - 216.1
-     - 164.1
-     - 170.0
-     - 242.5
-     - 236.7
+     - 215.1
+     - 163.5
+     - 168.5
+     - 241.7
+     - 234.4
    * - latency (ps)
-     - 560.1
-     - 800.3
-     - 793.3
-     - 423.9
-     - 440.4
+     - 574.7
+     - 826.6
+     - 815.6
+     - 432.4
+     - 447.4
    * - rail settling (ns)
-     - 6.27
-     - 8.20
-     - 8.95
-     - 4.69
-     - 5.08
+     - 6.30
+     - 8.24
+     - 9.00
+     - 4.72
+     - 5.11
    * - wake-up, t_sync + SETTLE T_clk + t_rail (ns)
      - 26.3
      - 28.2
-     - 28.9
+     - 29.0
      - 24.7
      - 25.1
    * - model less transistors, worst code (% of full scale)
-     - 5.25
-     - 1.80
-     - 2.65
-     - 7.82
-     - 7.27
+     - 2.47
+     - 2.02
+     - 2.12
+     - 2.16
+     - 1.97
 
-The model meets its 5% at ss_cold and ss_hot and misses it at tt, ff_cold and ff_hot, always at
-code 7, where it reads long. The ladder's resistance is linear in the code, but the transistors'
-delay is not: the group bridges, which even the step from code 7 to 8 in the transient, steepen
-every step above code 8, and no resistance taken at DC carries that. Four definitions of R(code)
-were tried and are recorded in the design notes. Use the model for the sequencing and for the
-delay's trend against code. For timing within one LSB, use the transistor figures.
+The model meets its 5% at every corner, worst at codes 2 to 4 and 10, where it reads short by
+up to 2.5% of full scale. Its ladder charge term carries what one resistance per code missed: the
+group bridges even the step from code 7 to 8 in the transient and steepen every step above code
+8, and m, the share of the ladder's input time constant that reaches the delay, grows from 0.08
+at ss_cold to 0.38 at ff_cold. For timing within one LSB, use the transistor figures.
 
 The model's wake-up counts one clock for the synchroniser, one for SETTLE and the rail's settling
 from ``sleep`` falling. The ``channel`` testbench's 35.3 to 35.9 ns adds the phase of ``en``
@@ -457,11 +482,12 @@ Open items
 
 These are open, and ``signoff/pending`` lists them:
 
-* The model's agreement with the transistors misses 5% at tt, ff_cold and ff_hot (above).
 * The drawn ladder's own row (its resistance DNL at DC, 0.90 LSB at ss_cold against 0.5) and the
   drawn delay pair's own row (full scale between two fixed kit ladders, 337 ps at ss_cold against
   300) are missed. The channel's delay rows are met.
-* INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB against 1.
+* INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB and at ff, 1.98 V, 0 C with low
+  resistors and high capacitors 1.06 LSB, against 1. The full scale at the mixed passive
+  crossings is 143.2 and 301.5 ps, against 150 to 300.
 * Four rows of the leaves' own configurations, taken from the plan's budgets, are missed on their
   extractions: the squarer's delay (70.9 ps at tt against 40), the oneshot's pulse width
   (114.1 ps at tt against 75 to 90), the tap spacing (120.7 ps at tt against 75 to 90) and its

@@ -41,7 +41,7 @@ resistance makes `sweep` about 22 times slower. In the shaper the supply pins re
 driver through 0.47 to 1.23 ohm on vdd and 0.77 to 2.29 ohm on vss, one of ten over the 2 ohm
 aim, which adds an estimated 1 to 3 mV at the peak lobe current.
 
-Figures from the CI run of .ci/run on commit 4d3f17f, on a clean clone with an empty HOME.
+Figures from the CI run of .ci/run on commit fa243cf, on a clean clone with an empty HOME.
 
 | Row | Figure | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures from the CI run of .ci/run on commit 4d3f17f, on a clean clone with an e
 | amplitude | peak-to-peak pulse amplitude into the loaded port, every code | at least 60 mV | 156.4 | ss_cold | met | transistors: extracted channel |
 | bandwidth | -10 dB bandwidth of one pulse's spectrum, every code | at least 1.5 GHz | 2.501 | ss_cold | met | transistors: extracted channel |
 | lowband | how far the highest content below 1 GHz lies under the spectral peak | at least 20 dB | 23.76 | ss_cold | met | transistors: extracted channel |
-| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 8.122 | ff_cold | missed | model against transistors (extracted leaves) |
+| model_agreement | model delay against transistor delay, worst code | at most 5 % of full scale | 2.474 | tt | met | model against transistors (extracted leaves) |
 | seq_bench | self-checking bench of the sequencer around the model, Icarus and Verilator | at most 0 failures | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | seq_reset | outputs still unknown after reset, in Icarus | at most 0 outputs | 0 | no corners | met | RTL in Icarus and Verilator, with the model |
 | flow_violations | routing and DRC violations of the sequencer from the kit's stock OpenROAD flow | at most 0 violations | 0 | worst of four kit views | met | routed layout from OpenROAD |
@@ -67,21 +67,21 @@ Figures from the CI run of .ci/run on commit 4d3f17f, on a clean clone with an e
 | amplitude_stretch | sweep.vpp_mv | at least 100 mV | 208.2 | tt | met (stretch) | transistors: extracted channel |
 | dnl_stretch | sweep.dnl_lsb | at most 0.25 LSB | 0.3236 | ff_cold | missed (stretch) | transistors: extracted channel |
 
-Every binding row is met except the model's agreement with the transistors, which misses 5% at
-tt, ff_cold and ff_hot. It stays in `signoff/pending` after four recorded attempts, and the
-design notes give the analysis. All four planted faults are caught: the ladder's group 4 built
-from three units (by `dnl`), the delay pair's stage load at minimum length (by `fullscale`), and
+Every binding row is met, and `signoff run signoff/stillpulse.toml` ends SIGNOFF PASS. The model
+carries the ladder's input time constant and meets the transistors within 1.97 to 2.47% of full
+scale over the five corners. The stretch row on DNL misses 0.25 LSB at ff_cold and ff_hot.
+All four planted faults are caught: the ladder's group 4 built from three units (by `dnl`), the delay pair's stage load at minimum length (by `fullscale`), and
 `arm` decoded from the sequencer's next state (by `seq_bench`) in `signoff/stillpulse.toml`, and
 the bit-1 switch on the wrong tap (by LVS) in `signoff/ladder.toml`.
 
 ## Crossings
 
-Beyond the five corners, `signoff/crossings.toml` runs `sweep` and `channel` at eight crossings:
-both process skews at 1.8 V and 27 C, each skew with the supply and temperature that hurt it, and
-the slow and fast transistor corners with passives moved the other way, at both supply ends. Its
-rows hold the specification's limits. The figures come from `signoff run signoff/crossings.toml`
-in the same CI run, on the extracted channel. The rail dip is `vddv_dip_mv` on `channel`, which
-no row holds.
+Beyond the five corners, `signoff/crossings.toml` runs `sweep` and `channel` at eleven crossings:
+both process skews at 1.8 V and 27 C, each skew with the supply and temperature that hurt it, the
+slow and fast transistor corners with passives moved the other way at both supply ends, and the
+kit's mixed passive corners, where resistors and capacitors move apart. Its rows hold the
+specification's limits. The figures come from `signoff run signoff/crossings.toml` in the same CI
+run, on the extracted channel. The rail dip is `vddv_dip_mv` on `channel`, which no row holds.
 
 | crossing | full scale (ps) | DNL (LSB) | INL (LSB) | amplitude (mVpp) | bandwidth (GHz) | low band (dB) | pulse errors | wake (ns) | rail dip (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,11 +93,18 @@ no row holds.
 | ss, 1.62 V, 0 C, low passives | 233.6 | 0.18 | 0.37 | 135.9 | 2.66 | 25.7 | 0 | 35.9 | 32.7 |
 | ff, 1.62 V, 70 C, low passives | 164.3 | 0.17 | 0.29 | 160.9 | 3.64 | 39.1 | 0 | 35.5 | 34.6 |
 | ss, 1.98 V, 0 C, high passives | 201.3 | 0.30 | 0.58 | 247.9 | 3.61 | 37.3 | 0 | 35.5 | 42.6 |
+| ff, 1.98 V, 70 C, low resistors, high capacitors | 143.2 | 0.33 | 0.98 | 268.6 | 4.34 | 40.7 | 0 | 35.3 | 46.2 |
+| ss, 1.62 V, 0 C, high resistors, low capacitors | 301.5 | 0.18 | 0.38 | 136.4 | 2.63 | 25.9 | 0 | 35.9 | 32.4 |
+| ff, 1.98 V, 0 C, low resistors, high capacitors | 150.0 | 0.34 | 1.06 | 270.0 | 4.36 | 37.2 | 0 | 35.3 | 45.3 |
 
-Every crossing row holds except INL at ff 1.98 V 70 C with high passives, 1.19 LSB against 1.
-It stays in `signoff/pending` after three recorded attempts. At fast transistors with slow
-passives the delay grows faster than the ladder resistance, so the lower eight steps are shorter
-than the upper eight, and the design notes give the attempts and the analysis.
+Every crossing row holds except two. INL is 1.19 LSB at ff, 1.98 V, 70 C with high passives and
+1.06 LSB at ff, 1.98 V, 0 C with low resistors and high capacitors, against 1. The full scale is
+143.2 ps at ff, 1.98 V, 70 C with low resistors and high capacitors and 301.5 ps at ss, 1.62 V,
+0 C with high resistors and low capacitors, against 150 to 300. Between these and the locked
+corners only the capacitor corner moves, and with it the charge that the ladder's MIM bridges
+draw through `src`. Both stay in `signoff/pending`. The design notes give the three structures
+tried at the mixed passive corners, and the design review gives why the one that met every
+row in simulation was not adopted.
 
 `make crossings` runs each block's shortest testbench (`delay`, `ladder`, `pulse` and
 `standby`) once at every crossing. Its last results are in the design notes.
@@ -186,21 +193,24 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 
 `.ci/run` installs what it needs, builds, runs the tests and runs `signoff run` on every
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
-then prints `signoff/pending`. Both runs below were made on clean clones with an empty HOME, on
-one machine in one session: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM,
-with the CPU time from `/usr/bin/time -v`.
+then prints `signoff/pending`. The runs below were made on clean clones with an empty HOME, on
+one kind of machine: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM, with the
+CPU time from `/usr/bin/time -v`. The first two ran in one session, the third in a later one.
 
 | commit | wall time | CPU time | user | system |
 |---|---|---|---|---|
 | 79a6ecb, before the time-step change | 14 min 13 s | 89.4 min | 5277.9 s | 88.9 s |
 | 4d3f17f | 7 min 14 s | 32.6 min | 1896.7 s | 59.1 s |
+| fa243cf, with the mixed passive crossings and the three-code model | 9 min 9 s | 38.9 min | 2259.7 s | 74.8 s |
 
 The CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
 planted fault still run. On the 2.0 GHz Xeon on which the earlier run took 242 minutes of CPU
-time, the same share is about 88 minutes, or about 44 minutes on two cores. The run on 4d3f17f
-ended SIGNOFF PASS on `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and
-SIGNOFF OPEN on the other seven configurations, and `make test` (which runs `make resistance`)
-passed 286 tests.
+time, the same share is about 88 minutes, or about 44 minutes on two cores. The three mixed
+passive crossings, the model's third pair run and the oneshot that now loads the delay
+testbenches added 19% of CPU time on fa243cf, which scales to about 53 minutes on two cores of
+that Xeon. The run on fa243cf ended SIGNOFF PASS on `signoff/stillpulse.toml`,
+`signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and SIGNOFF OPEN on the
+other six configurations, and `make test` (which runs `make resistance`) passed 292 tests.
 
 ## Blocks
 
