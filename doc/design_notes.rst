@@ -832,10 +832,19 @@ each drawn and run on the extracted channel, and none was adopted.
    ladder gave a ratio of 1.90 at twice the full scale and 2.00 once the stage load was cut
    toward the window.
 
+   The row of the third structure was then rewired: links within each group as metal1 bridges
+   across the gaps between neighbouring unit ends, metal3 and metal4 straps on the tap buses,
+   more cuts on the switch bars and the vss return on metal4. ``make resistance`` then read 0.89%
+   of the full scale at tt and 0.81% at ss_cold, and 0.089 and 0.105 LSB on the worst step (7 to
+   8), with ``sweep`` at ff_cold, ss_cold and the two mixed extremes inside its limits (152.6 to
+   296.0 ps). One cut on the bit-3 switch's outer bar was kept on purpose to even the 7 to 8 step
+   against group 8's links. The slow output edge and the series order remain, so this row stays
+   on its own branch (ladder_wiring2) for later work.
+
 The landed ladder and pair stay, and the full scale at the mixed passive crossings and the INL at
-three ff crossings remain pending with the figures above. The way forward that the runs point
-to is the third structure with lower wiring resistance in a common-centroid row and a sharp
-output edge that adds no code-dependent delay.
+two ff crossings remain pending with the figures above. The way forward that the runs point to is
+the third structure with its rewired row, an output edge into the oneshot that is sharp at
+fs_high_hot without widening the full-scale ratio, and a placement that cancels gradients.
 
 Open points
 -----------

@@ -493,7 +493,7 @@ mismatch run at tt, ``delay`` with the inner nodes probed at tt and ss_cold, ``s
 ff_hot, and the ladder's wiring testbench. DRC, LVS, ``channel``, ``model`` and the thirty-sample
 mismatch run were not part of the review. Every delay row was met in those runs, with the full
 scale 151.7 to 295.3 ps. The change was not adopted because of D1, D4 and D7, and the landed
-ladder and pair stay.
+ladder and pair stay. D1 was answered afterwards on the change's own branch, D4 and D7 were not.
 
 .. list-table::
    :header-rows: 1
@@ -509,8 +509,9 @@ ladder and pair stay.
      - The drawn wiring added 4.5% to the resistance full scale at tt (3.9% at ss_cold) and moved
        steps by up to 0.29 LSB, because halving the unit doubled the tracks' share. Scaled onto
        the delay, ss_low_cold_high_res_low_cap would lie near 307 ps.
-     - Not adopted. The landed ladder reads 2.98% and 0.10 LSB and stays pending as
-       ``resistance:ladder``.
+     - Not adopted. A rewired row of the same ladder (metal1 links across the unit gaps, metal3
+       and metal4 straps on the tap buses) read 0.89% and 0.089 LSB at tt afterwards. The landed
+       ladder reads 2.98% and 0.10 LSB and stays pending as ``resistance:ladder``.
      - ``make resistance``
    * - D2
      - serious
