@@ -388,7 +388,9 @@ figures. R16 to R18 are open and stand in ``signoff/pending``.
        an AC run at 100 MHz with ``src`` at 0.15 V, and t0, k and m solved from the delay pair's
        runs at codes 0, 7 and 15, all at the corner being judged. It meets the transistors within
        1.97 to 2.47% of full scale over the five corners.
-     - ``model_agreement`` on ``model`` at every corner (runs on commit 42177d3, extracted leaves).
+     - ``model_agreement`` on ``model`` at every corner (runs on commit 42177d3 and the CI run on
+       fa243cf, extracted leaves). With the stage-load fault applied, ``model`` at tt printed
+       t0 216.1 ps and k 59.6 ps/kohm against 231.8 ps and 74.3 ps/kohm, with m unchanged at 0.228.
    * - R19
      - minor
      - On a fresh clone ``make typical`` stopped at once, because the target built the sequencer
