@@ -195,20 +195,22 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
 then prints `signoff/pending`. The runs below were made on clean clones with an empty HOME, on
 one kind of machine: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM, with the
-CPU time from `/usr/bin/time -v`. The first two ran in one session, the third in a later one.
+CPU time from `/usr/bin/time -v`. The first two ran on one machine in one session, the last two
+on another machine of the same kind in a later session.
 
 | commit | wall time | CPU time | user | system |
 |---|---|---|---|---|
 | 79a6ecb, before the time-step change | 14 min 13 s | 89.4 min | 5277.9 s | 88.9 s |
 | 4d3f17f | 7 min 14 s | 32.6 min | 1896.7 s | 59.1 s |
+| 4d3f17f, again | 8 min 18 s | 36.9 min | 2149.2 s | 63.9 s |
 | fa243cf, with the mixed passive crossings and the three-code model | 9 min 9 s | 38.9 min | 2259.7 s | 74.8 s |
 
-The CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
+On the first machine the CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
 planted fault still run. On the 2.0 GHz Xeon on which the earlier run took 242 minutes of CPU
-time, the same share is about 88 minutes, or about 44 minutes on two cores. The three mixed
-passive crossings, the model's third pair run and the oneshot that now loads the delay
-testbenches added 19% of CPU time on fa243cf, which scales to about 53 minutes on two cores of
-that Xeon. The run on fa243cf ended SIGNOFF PASS on `signoff/stillpulse.toml`,
+time, the same share is about 88 minutes, or about 44 minutes on two cores. On the second
+machine the three mixed passive crossings, the model's third pair run and the oneshot that now
+loads the delay testbenches added 5.5% of CPU time (2334.5 against 2213.2 s), which scales to
+about 47 minutes on two cores of that Xeon. The run on fa243cf ended SIGNOFF PASS on `signoff/stillpulse.toml`,
 `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and SIGNOFF OPEN on the
 other six configurations, and `make test` (which runs `make resistance`) passed 292 tests.
 
