@@ -66,6 +66,8 @@ def fit_delay(delays, resistances, moments):
         right = [delays[code] for code in FIT_CODES]
     except (KeyError, IndexError, ZeroDivisionError) as error:
         raise RecordError(f"no delay, resistance or moment at code {error}") from error
+    if not np.all(np.isfinite(rows)) or not np.all(np.isfinite(right)):
+        raise RecordError("a delay, resistance or moment at codes 0, 7 and 15 is not a number")
     if not resistances[FIT_CODES[0]] < resistances[FIT_CODES[1]] < resistances[FIT_CODES[2]]:
         raise RecordError("the ladder does not grow through codes 0, 7 and 15")
     if not delays[FIT_CODES[0]] < delays[FIT_CODES[1]] < delays[FIT_CODES[2]]:

@@ -73,6 +73,18 @@ def test_fit_without_a_code_fails():
         model.fit_delay({0: delays[0], 15: delays[15]}, resistances, moments)
 
 
+@pytest.mark.parametrize("which", ["delay", "moment"])
+def test_fit_with_a_value_that_is_not_a_number_fails(which):
+    resistances, moments = ladder()
+    delays = dict(enumerate(model.model_delays(180.0, 0.05, 0.3, resistances, moments)))
+    if which == "delay":
+        delays[7] = float("nan")
+    else:
+        moments[15] = float("inf")
+    with pytest.raises(RecordError):
+        model.fit_delay(delays, resistances, moments)
+
+
 def test_fit_with_a_time_constant_that_follows_the_resistance_fails():
     resistances, _ = ladder()
     moments = resistances * resistances * 0.02
