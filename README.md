@@ -204,6 +204,7 @@ on another machine of the same kind in a later session.
 | 4d3f17f | 7 min 14 s | 32.6 min | 1896.7 s | 59.1 s |
 | 4d3f17f, again | 8 min 18 s | 36.9 min | 2149.2 s | 63.9 s |
 | fa243cf, with the mixed passive crossings and the three-code model | 9 min 9 s | 38.9 min | 2259.7 s | 74.8 s |
+| 38bed08, the same circuits | 8 min 34 s | 38.7 min | 2252.2 s | 72.2 s |
 
 On the first machine the CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
 planted fault still run. On the 2.0 GHz Xeon on which the earlier run took 242 minutes of CPU
@@ -212,7 +213,9 @@ machine the three mixed passive crossings, the model's third pair run and the on
 loads the delay testbenches added 5.5% of CPU time (2334.5 against 2213.2 s), which scales to
 about 47 minutes on two cores of that Xeon. The run on fa243cf ended SIGNOFF PASS on `signoff/stillpulse.toml`,
 `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and SIGNOFF OPEN on the
-other six configurations, and `make test` (which runs `make resistance`) passed 292 tests.
+other six configurations, and `make test` (which runs `make resistance`) passed 292 tests. The
+run on 38bed08, after a stricter check in the model's fit and the records, gave the same figures
+and ends, and 294 tests passed.
 
 ## Blocks
 
