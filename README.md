@@ -195,7 +195,7 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
 then prints `signoff/pending`. The runs below were made on clean clones with an empty HOME, on
 one kind of machine: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM, with the
-CPU time from `/usr/bin/time -v`. The first two ran on one machine in one session, the last two
+CPU time from `/usr/bin/time -v`. The first two ran on one machine in one session, the other three
 on another machine of the same kind in a later session.
 
 | commit | wall time | CPU time | user | system |
