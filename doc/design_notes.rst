@@ -263,7 +263,8 @@ Model delay off the transistors below code 8
    steps that alternate between its two ends (1.48 against 0.74 LSB at ff_cold). Symmetric switch
    pairs on a chain of 30 half units cancel that charge to first order, but twice the poly took
    the full scale to 54 ps at ff_cold, and the units are already at the shortest drawable
-   length. The row stays pending with its figures.
+   length. With one resistance per code the row stayed pending, until the model carried the
+   ladder's input time constant (below).
 
 The ladder's input time constant in the model
    One resistance per code cannot carry the charge that the ladder's node and bridge
