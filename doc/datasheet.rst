@@ -148,9 +148,10 @@ over the 30 fixed-seed mismatch samples at tt), the corner where it falls, and i
 block is drawn, and the testbenches of the rows simulate the whole channel's flat extraction,
 the wires between the blocks included, with the sequencer's kit buffers extracted from the
 kit's own layout. The extraction is of capacitance only. ``make resistance`` extracts the drawn
-ladder and shaper again with their wiring as resistors: the ladder's wiring adds 2.98% of the full
-scale at tt and up to 0.10 LSB to a step, which no figure of the table includes, and the shaper's
-supply pins reach each lobe driver through 0.47 to 2.29 ohm. Every figure of the table comes from
+ladder and shaper again with their wiring as resistors. It compares the ladder's DC resistance
+from ``src`` with and without the wiring, and measures no delay: the ladder's wiring adds 2.98% to
+its resistance from code 0 to code 15 at tt (2.69% at ss_cold) and up to 0.10 LSB to one
+resistance step. The shaper's supply pins reach each lobe driver through 0.47 to 2.29 ohm. Every figure of the table comes from
 one ``signoff run signoff/stillpulse.toml``, the one named in its caption, and no figure of it
 comes from the model alone. The table is written by
 ``python3 -m stillpulse.datasheet`` from that run's values, and the curves below are rendered by
@@ -249,7 +250,8 @@ temperature and passives, three of them with resistors and capacitors moved apar
 ff, 1.98 V, 70 C with high passives (1.19 LSB) and at ff, 1.98 V, 0 C with low resistors and high
 capacitors (1.06 LSB), and the full scale at ff, 1.98 V, 70 C with low resistors and high
 capacitors (143.2 ps) and at ss, 1.62 V, 0 C with high resistors and low capacitors (301.5 ps).
-The design notes record the structures tried.
+INL also misses 1 LSB at ff, 1.98 V, 0 C with high passives. The design notes record the
+structures tried.
 
 Stability and start-up
 ----------------------
@@ -486,16 +488,18 @@ These are open, and ``signoff/pending`` lists them:
   drawn delay pair's own row (full scale between two fixed kit ladders, 337 ps at ss_cold against
   300) are missed. The channel's delay rows are met.
 * INL at ff, 1.98 V, 70 C with high passives is 1.19 LSB and at ff, 1.98 V, 0 C with low
-  resistors and high capacitors 1.06 LSB, against 1. The full scale at the mixed passive
+  resistors and high capacitors 1.06 LSB, against 1, and INL also misses 1 LSB at ff, 1.98 V,
+  0 C with high passives. The full scale at the mixed passive
   crossings is 143.2 and 301.5 ps, against 150 to 300.
 * Four rows of the leaves' own configurations, taken from the plan's budgets, are missed on their
   extractions: the squarer's delay (70.9 ps at tt against 40), the oneshot's pulse width
   (114.1 ps at tt against 75 to 90), the tap spacing (120.7 ps at tt against 75 to 90) and its
   spread (23.8% at ss_cold against 10%). The pulse still matches the lobe spacing, and the
   channel's pulse rows are met.
-* The ladder's wiring adds 2.98% of the full scale at tt and up to 0.10 LSB to a step, against the
-  plan's 1% and 0.05 LSB (``make resistance``). No row sees it, because the extraction is of
-  capacitance only.
+* The ladder's wiring adds 2.98% to its DC resistance from code 0 to code 15 at tt (2.69% at
+  ss_cold) and up to 0.10 LSB to one resistance step, against the plan's 1% and 0.05 LSB
+  (``make resistance``, which measures no delay). No row sees the wiring's resistance, because
+  the extraction is of capacitance only.
 * The gated rail falls 35.2 mV at ss_cold and 43.0 mV at ff_cold during a pulse
   (``vddv_dip_mv`` on ``channel``), against the plan's 20 mV. No row fails by it.
 * Lobes a and e lag lobes b to d by about 35 to 50 ps at ss_cold through the drawn shaper.

@@ -689,8 +689,8 @@ drawn ladder and the drawn shaper again with every wire, contact and via as a re
 Wiring resistance of the drawn ladder
    ``make resistance`` (the drawn ladder at DC, ``src`` at 0.3 of the supply) read 616 against
    440 ohm at code 0 and 3393 against 3020 ohm at code 15 at tt, so the wiring adds 7.67% to the
-   full scale (6.90% at ss_cold) and up to 0.26 LSB to a step (code 0 to 1 at tt), against the
-   plan's 1% and 0.05 LSB. Inserted alone, group 1 adds 44.6 ohm, and groups 2, 4 and 8 add
+   resistance from code 0 to code 15 (6.90% at ss_cold) and up to 0.26 LSB to one resistance
+   step (code 0 to 1 at tt), against the plan's 1% and 0.05 LSB. Inserted alone, group 1 adds 44.6 ohm, and groups 2, 4 and 8 add
    9.6, 13.6 and 13.3 ohm a unit, because group 1's vss end returns through the top vss track,
    the east column and the whole vss rail. The switches' diffusion contacts scale as 1/W like the
    switches, so links drawn at their least would leave the full scale about 2.5% short the other
@@ -706,8 +706,8 @@ Links and switch bars redrawn
    stacks. Each unit link now lands on a row of five via1 cuts, the switch bars carry rows of
    cuts (bit 1 five and three, bit 2 two and two, bit 0 three), and group 1's vss end is
    strapped on metal4 to the vss bar of the bit 0 switch. ``make resistance`` then reads 2.98% of
-   the full scale at tt and 2.69% at ss_cold, and the worst step moves by 0.102 LSB (11 to 12),
-   against 1% and 0.05 LSB. On ``sweep`` (extracted channel) DNL and INL read 0.325 and 0.893 LSB
+   the resistance from code 0 to code 15 at tt and 2.69% at ss_cold, and the worst resistance
+   step moves by 0.102 LSB (11 to 12), against 1% and 0.05 LSB. On ``sweep`` (extracted channel) DNL and INL read 0.325 and 0.893 LSB
    at ff_cold and 0.319 and 0.821 LSB at ff_hot (0.268 and 0.850, 0.259 and 0.778 before), and the
    full scale 151.8 ps at ff_hot and 290.2 ps at ss_cold. Each head of a unit adds about 3.4 ohm
    through its poly contacts, which sets a floor near 7.5 ohm on every link, and the switches'
@@ -824,9 +824,10 @@ each drawn and run on the extracted channel, and none was adopted.
    and INL at most 0.70 LSB, and ``model`` met the transistors within 2.1 to 2.8%. It was not
    adopted after a review (Design review, "Review of the widened ladder and the threshold
    pair"): ``make resistance`` put the drawn wiring at
-   4.46% of the full scale and 0.29 LSB on a step (2.98% and 0.10 LSB on the landed ladder), so
-   the full scale at ss would pass 300 ps with it. The series order gives up the row's
-   cancellation of gradients, and the weak pfet's edge into the oneshot (165 to 327 ps from 20 to
+   4.46% of the ladder's resistance from code 0 to code 15 and 0.29 LSB on a resistance step
+   (2.98% and 0.10 LSB on the landed ladder). The review scaled that share onto the delay, which
+   put the full scale at ss past 300 ps, although ``make resistance`` measures no delay. The
+   series order gives up the row's cancellation of gradients, and the weak pfet's edge into the oneshot (165 to 327 ps from 20 to
    80%) lost the pulse in the tap chain at fs_high_hot on ``pulse``. Two inverters after the
    threshold stage restored that pulse (201.6 mVpp, a netlist experiment on the extracted pair)
    but widened the ratio on ``delay`` from 1.90 to 1.98. The same output stage on the landed
@@ -836,14 +837,15 @@ each drawn and run on the extracted channel, and none was adopted.
    The row of the third structure was then rewired: links within each group as metal1 bridges
    across the gaps between neighbouring unit ends, metal3 and metal4 straps on the tap buses,
    more cuts on the switch bars and the vss return on metal4. ``make resistance`` then read 0.89%
-   of the full scale at tt and 0.81% at ss_cold, and 0.089 and 0.105 LSB on the worst step (7 to
-   8), with ``sweep`` at ff_cold, ss_cold and the two mixed extremes inside its limits (152.6 to
+   of the resistance from code 0 to code 15 at tt and 0.81% at ss_cold, and 0.089 and 0.105 LSB
+   on the worst resistance step (7 to 8), with ``sweep`` at ff_cold, ss_cold and the two mixed extremes inside its limits (152.6 to
    296.0 ps). One cut on the bit-3 switch's outer bar was kept on purpose to even the 7 to 8 step
    against group 8's links. The slow output edge and the series order remain, so this row stays
    on its own branch (ladder_wiring2) for later work.
 
 The landed ladder and pair stay, and the full scale at the mixed passive crossings and the INL at
-two ff crossings remain pending with the figures above. The way forward that the runs point to is
+two ff crossings remain pending with the figures above, together with INL at ff, 1.98 V, 0 C
+with high passives, which also misses 1 LSB. The way forward that the runs point to is
 the third structure with its rewired row, an output edge into the oneshot that is sharp at
 fs_high_hot without widening the full-scale ratio, and a placement that cancels gradients.
 

@@ -433,12 +433,14 @@ partly open, as the fixes say.
      - serious
      - The ladder's wiring is not simulated, because the extraction is of capacitance only. A
        resistance extraction at ss_cold gave 715 against 537 ohm at code 0 and 3757 against
-       3383 ohm at code 15, so the full scale grows 6.9% (7.7% at tt), which puts ``sweep`` at
-       about 307 ps against 300 at ss_cold, by a scaled estimate.
+       3383 ohm at code 15, so the resistance from code 0 to code 15 grows 6.9% (7.7% at tt).
+       Scaled onto the delay as the same share, ``sweep`` would reach about 307 ps against 300 at
+       ss_cold, an estimate and not a simulation of the delay.
      - Open. ``make resistance`` extracts the drawn ladder with its wiring and prints every code
        with and without it. Links on rows of five cuts, more cuts on the switch bars and a
-       metal4 strap for group 1's vss end took the wiring from 7.67% to 2.98% of the full scale
-       and from 0.259 to 0.102 LSB on a step, against 1% and 0.05 LSB. Wider tracks came nearer
+       metal4 strap for group 1's vss end took the wiring from 7.67% to 2.98% of the ladder's
+       resistance from code 0 to code 15 and from 0.259 to 0.102 LSB on a resistance step,
+       against 1% and 0.05 LSB. Wider tracks came nearer
        but put enough capacitance on tap3 to take DNL at ff_cold to 0.61 LSB. A leaf's ``parasitics = "rc"`` does not reach the channel's
        flat extraction, and ``"rc"`` on the whole channel makes ``sweep`` 22 times slower, so the
        miss stands in ``signoff/pending`` as ``resistance:ladder`` with a reason that starts with
@@ -566,3 +568,22 @@ ladder and pair stay. D1 was answered afterwards on the change's own branch, D4 
      - Comments described tuned sizes as structure.
      - Not adopted.
      - Netlist review
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - minor
+     - The per-corner table held an older run, the ladder's wiring share of its resistance read
+       as a share of the delay, and INL at ff, 1.98 V, 0 C with high passives went unlisted.
+     - All three corrected.
+     - The CI run that the datasheet names.

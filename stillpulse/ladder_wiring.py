@@ -75,9 +75,10 @@ def read_resistances(text, netlist):
 
 
 def shares(without, wired):
-    """What the wiring adds to the full scale, in percent of it, and to each step, in LSB.
+    """What the wiring adds to the resistance span, in percent of it, and to each step, in LSB.
 
-    The full scale is code 15 less code 0 and the LSB a fifteenth of it, both without the wiring.
+    The span is the resistance at code 15 less code 0 and the LSB a fifteenth of it, both without
+    the wiring. No delay enters.
     Step k runs from code k to code k + 1.
     """
     if len(without) != CODES or len(wired) != CODES:
@@ -108,10 +109,10 @@ def failures(found):
     """The limits that one run's figures pass."""
     missed = []
     if abs(found["wiring_fullscale_pct"]) > FULLSCALE_PCT:
-        missed.append(f"wiring adds {found['wiring_fullscale_pct']:.3g}% to the full scale, limit {FULLSCALE_PCT:g}%")
+        missed.append(f"wiring adds {found['wiring_fullscale_pct']:.3g}% to the resistance from code 0 to 15, limit {FULLSCALE_PCT:g}%")
     if abs(found["wiring_step_lsb"]) > STEP_LSB:
         step = found["wiring_worst_step"]
-        missed.append(f"wiring moves the step from code {step - 1} to {step} by {found['wiring_step_lsb']:.3g} LSB, limit {STEP_LSB:g} LSB")
+        missed.append(f"wiring moves the resistance step from code {step - 1} to {step} by {found['wiring_step_lsb']:.3g} LSB, limit {STEP_LSB:g} LSB")
     return missed
 
 

@@ -33,9 +33,11 @@ testbenches of the `model` row simulate the leaves' own extractions.
 
 The extraction is of capacitance only, so no row sees the wiring's resistance. `make resistance`
 extracts the drawn ladder and the drawn shaper again with every wire, contact and via as a
-resistor and shows what that leaves out. In the ladder the wiring adds 2.98% of the full scale at
-tt (2.69% at ss_cold) and up to 0.10 LSB to a step, against the plan's 1% and 0.05 LSB, so that
-figure stands unmet in `signoff/pending`. signoff applies a leaf's resistance extraction only to
+resistor and shows what that leaves out. It compares the ladder's DC resistance from `src`,
+with `src` held at 0.3 of the supply, with and without the wiring, and measures no delay. The
+ladder's wiring adds 2.98% to its resistance from code 0 to code 15 at tt (2.69% at ss_cold) and
+up to 0.10 LSB to one resistance step, against the plan's 1% and 0.05 LSB, so that figure stands
+unmet in `signoff/pending`. signoff applies a leaf's resistance extraction only to
 that leaf, never inside the channel's flat extraction, and the whole channel extracted with
 resistance makes `sweep` about 22 times slower. In the shaper the supply pins reach each lobe
 driver through 0.47 to 1.23 ohm on vdd and 0.77 to 2.29 ohm on vss, one of ten over the 2 ohm
@@ -102,7 +104,8 @@ Every crossing row holds except two. INL is 1.19 LSB at ff, 1.98 V, 70 C with hi
 143.2 ps at ff, 1.98 V, 70 C with low resistors and high capacitors and 301.5 ps at ss, 1.62 V,
 0 C with high resistors and low capacitors, against 150 to 300. Between these and the locked
 corners only the capacitor corner moves, and with it the charge that the ladder's MIM bridges
-draw through `src`. Both stay in `signoff/pending`. The design notes give the three structures
+draw through `src`. INL also misses 1 LSB at ff, 1.98 V, 0 C with high passives. Both rows stay
+in `signoff/pending`. The design notes give the three structures
 tried at the mixed passive corners, and the design review gives why the one that met every
 row in simulation was not adopted.
 
