@@ -166,7 +166,9 @@ The sequencer's rows come from its testbench (no corners) and from the flow, who
 worst over the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C and 100 C, with a
 5% derate.
 
-The figures at each corner, from the same run:
+The figures at each corner, from the CI run of .ci/run on commit 0ae5f5e, on a clean clone with
+an empty HOME. Its table of rows reads the same, figure for figure, as that of the run on fa243cf
+above.
 
 .. list-table::
    :header-rows: 1
@@ -178,41 +180,41 @@ The figures at each corner, from the same run:
      - ff_cold
      - ff_hot
    * - full scale (ps)
-     - 188.4
-     - 291.6
-     - 240.8
-     - 159.8
-     - 152.9
+     - 187.0
+     - 290.3
+     - 239.1
+     - 158.7
+     - 151.8
    * - DNL (LSB)
      - 0.22
      - 0.23
-     - 0.23
-     - 0.27
-     - 0.26
+     - 0.24
+     - 0.32
+     - 0.31
    * - INL (LSB)
-     - 0.33
+     - 0.36
      - 0.40
      - 0.40
-     - 0.85
-     - 0.78
+     - 0.89
+     - 0.82
    * - amplitude, worst code (mVpp)
-     - 209.0
-     - 157.0
-     - 163.7
-     - 235.5
-     - 229.4
+     - 208.2
+     - 156.4
+     - 162.4
+     - 235.2
+     - 227.8
    * - -10 dB bandwidth (GHz)
-     - 3.62
+     - 3.67
      - 2.50
-     - 2.68
-     - 4.52
-     - 4.55
+     - 2.73
+     - 4.54
+     - 4.63
    * - content below 1 GHz under the peak (dB)
-     - 41.2
-     - 24.1
-     - 25.9
-     - 40.5
-     - 42.6
+     - 41.5
+     - 23.8
+     - 25.4
+     - 41.0
+     - 41.4
    * - enable to first in-spec pulse (ns)
      - 35.5
      - 35.9
@@ -226,7 +228,7 @@ The figures at each corner, from the same run:
      - 0
      - 0
    * - average power, code 8 (mW)
-     - 0.304
+     - 0.305
      -
      -
      -
@@ -236,7 +238,7 @@ The figures at each corner, from the same run:
      -
      -
      -
-     - 0.113
+     - 0.125
    * - model less transistors, worst code (% of full scale)
      - 2.47
      - 2.02
@@ -246,7 +248,7 @@ The figures at each corner, from the same run:
 
 Beyond the five corners the channel was run at eleven crossings of process skew, supply,
 temperature and passives, three of them with resistors and capacitors moved apart
-(``signoff/crossings.toml``, same CI run, extracted channel). Every row holds there except INL at
+(``signoff/crossings.toml``, extracted channel, the same figures in both CI runs named above). Every row holds there except INL at
 ff, 1.98 V, 70 C with high passives (1.19 LSB) and at ff, 1.98 V, 0 C with low resistors and high
 capacitors (1.06 LSB), and the full scale at ff, 1.98 V, 70 C with low resistors and high
 capacitors (143.2 ps) and at ss, 1.62 V, 0 C with high resistors and low capacitors (301.5 ps).
@@ -291,8 +293,8 @@ Pulse
 
 The pulse is the charge of unit MIM capacitors with weights 1, 4, 6, 4 and 1, driven rail to rail
 from five taps of alternating polarity, so it carries no net area at any P/N ratio. Its centre
-lies 560 ps after the delay pair's edge at tt (424 ps at ff_cold to 800 ps at ss_cold, from the
-``model`` testbench's pulse runs).
+lies 574.7 ps after the delay pair's edge at tt (432.4 ps at ff_cold to 826.6 ps at ss_cold), the
+latency that the ``model`` testbench's pulse runs give in the table under Model.
 
 Model
 -----
@@ -340,7 +342,8 @@ against code, and compares them code by code.
      - the whole channel idle, from ``sleep`` falling to ``vddv`` within 2% of the supply
 
 The parameters that each corner's block runs gave, and the model's worst difference from the
-transistors, from the ``model`` testbench in the same CI run:
+transistors, from the ``model`` testbench in the CI run on fa243cf (the run on 0ae5f5e gives the
+same figures):
 
 .. list-table::
    :header-rows: 1

@@ -583,7 +583,7 @@ Documents
      - Covered by
    * - R26
      - minor
-     - The per-corner table held an older run, the ladder's wiring share of its resistance read
-       as a share of the delay, and INL at ff, 1.98 V, 0 C with high passives went unlisted.
-     - All three corrected.
-     - The CI run that the datasheet names.
+     - An older run filled the per-corner table, the ladder's wiring share of resistance read as
+       a delay share, and INL at ff, 1.98 V, 0 C with high passives went unlisted.
+     - Corrected.
+     - The datasheet's CI run.

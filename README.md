@@ -198,8 +198,8 @@ make plots      # the datasheet's curves and table of rows from the last signoff
 configuration in `signoff/`, renders the datasheet's curves from that run into `build/plots/`,
 then prints `signoff/pending`. The runs below were made on clean clones with an empty HOME, on
 one kind of machine: an AMD EPYC (family 25, model 1) with 8 virtual cores under KVM, with the
-CPU time from `/usr/bin/time -v`. The first two ran on one machine in one session, the other three
-on another machine of the same kind in a later session.
+CPU time from `/usr/bin/time -v`. The first two ran on one machine in one session, the next three
+on another machine of the same kind in a later session, and the last in a third session.
 
 | commit | wall time | CPU time | user | system |
 |---|---|---|---|---|
@@ -208,6 +208,7 @@ on another machine of the same kind in a later session.
 | 4d3f17f, again | 8 min 18 s | 36.9 min | 2149.2 s | 63.9 s |
 | fa243cf, with the mixed passive crossings and the three-code model | 9 min 9 s | 38.9 min | 2259.7 s | 74.8 s |
 | 38bed08, the same circuits | 8 min 34 s | 38.7 min | 2252.2 s | 72.2 s |
+| 0ae5f5e, the same circuits | 8 min 13 s | 37.2 min | 2157.5 s | 72.3 s |
 
 On the first machine the CPU time fell to 36% of what it was, with every row, corner, mismatch sample, crossing and
 planted fault still run. On the 2.0 GHz Xeon on which the earlier run took 242 minutes of CPU
@@ -218,7 +219,9 @@ about 47 minutes on two cores of that Xeon. The run on fa243cf ended SIGNOFF PAS
 `signoff/channel.toml`, `signoff/header.toml` and `signoff/shaper.toml` and SIGNOFF OPEN on the
 other six configurations, and `make test` (which runs `make resistance`) passed 292 tests. The
 run on 38bed08, after a stricter check in the model's fit and the records, gave the same figures
-and ends, and 294 tests passed.
+and ends, and 294 tests passed. The run on 0ae5f5e, whose changes touch documents and one
+message of `make resistance`, gave the same table of rows, crossings and model parameters, the
+same ends, and 294 tests passed. The datasheet's figures at each corner come from it.
 
 ## Blocks
 
