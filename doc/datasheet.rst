@@ -501,8 +501,8 @@ These are open, and ``signoff/pending`` lists them:
   channel's pulse rows are met.
 * The ladder's wiring adds 2.98% to its DC resistance from code 0 to code 15 at tt (2.69% at
   ss_cold) and up to 0.10 LSB to one resistance step, against the plan's 1% and 0.05 LSB
-  (``make resistance``, which measures no delay). No row sees the wiring's resistance, because
-  the extraction is of capacitance only.
+  (``make resistance``). No row sees the wiring's resistance, because the extraction is of
+  capacitance only.
 * The gated rail falls 35.2 mV at ss_cold and 43.0 mV at ff_cold during a pulse
   (``vddv_dip_mv`` on ``channel``), against the plan's 20 mV. No row fails by it.
 * Lobes a and e lag lobes b to d by about 35 to 50 ps at ss_cold through the drawn shaper.

@@ -825,8 +825,8 @@ each drawn and run on the extracted channel, and none was adopted.
    adopted after a review (Design review, "Review of the widened ladder and the threshold
    pair"): ``make resistance`` put the drawn wiring at
    4.46% of the ladder's resistance from code 0 to code 15 and 0.29 LSB on a resistance step
-   (2.98% and 0.10 LSB on the landed ladder). The review scaled that share onto the delay, which
-   put the full scale at ss past 300 ps, although ``make resistance`` measures no delay. The
+   (2.98% and 0.10 LSB on the landed ladder). The review read that share as a share of the delay,
+   which would put the full scale at ss past 300 ps, but ``make resistance`` measures no delay. The
    series order gives up the row's cancellation of gradients, and the weak pfet's edge into the oneshot (165 to 327 ps from 20 to
    80%) lost the pulse in the tap chain at fs_high_hot on ``pulse``. Two inverters after the
    threshold stage restored that pulse (201.6 mVpp, a netlist experiment on the extracted pair)

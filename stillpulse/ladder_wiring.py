@@ -78,7 +78,7 @@ def shares(without, wired):
     """What the wiring adds to the resistance span, in percent of it, and to each step, in LSB.
 
     The span is the resistance at code 15 less code 0 and the LSB a fifteenth of it, both without
-    the wiring. No delay enters.
+    the wiring.
     Step k runs from code k to code k + 1.
     """
     if len(without) != CODES or len(wired) != CODES:
