@@ -167,8 +167,8 @@ worst over the kit's ss views at 1.60 V and ff views at 1.95 V, each at -40 C an
 5% derate.
 
 The figures at each corner, from the CI run of .ci/run on commit 0ae5f5e, on a clean clone with
-an empty HOME. Its table of rows reads the same, figure for figure, as that of the run on fa243cf
-above.
+an empty HOME, on the extracted channel (the last row is the model against the extracted leaves).
+Its table of rows reads the same, figure for figure, as that of the run on fa243cf above.
 
 .. list-table::
    :header-rows: 1
